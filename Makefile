@@ -1,0 +1,44 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/column.toml
+CORNER ?= tt
+HARNESS := build/rtl/col_cal_harness.vvp
+
+.PHONY: all setup rtl tables sizes read test signoff sim clean
+
+all: rtl
+
+# python packages the measurements, tests and plots import
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
+
+# col_cal with its bench-side timing harness, for ngspice's d_cosim
+rtl: $(HARNESS)
+
+$(HARNESS): rtl/col_cal.sv benches/col_cal_harness.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+tables:
+	cd sizing && $(PYTHON) tables.py --corner $(CORNER)
+
+sizes:
+	cd sizing && for block in pixel bias ota comparator; do $(PYTHON) $$block.py --corner $(CORNER) || exit 1; done
+
+# the main job: one row read at the typical corner, its figures and a plot of OUT, COL and the trim code
+read: setup rtl
+	$(SIGNOFF) sim $(CONFIG) read --corner $(CORNER)
+	$(PYTHON) -m measure.plot build/signoff/column.sim.read/spec/read/$(CORNER) build/read_$(CORNER).png
+
+# one bench at one corner while designing: make sim BENCH=ota_loop CORNER=ss_cold
+sim: setup rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: setup rtl
+	$(PYTHON) -m pytest -q
+
+signoff: setup rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+* noise: .noise of each read phase and of the references with the switches in their DC state
+
+.include ../spice/column.spice
+
+.param vfd={vdd-0.45} vc2={vdd-1.0}
+
+* supplies and bias current
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vbsup bsup 0 {vdd + 1}
+ibias bsup ibias_pin 10u
+
+* clocks as DC levels, set for each phase below
+vrst rst 0 0
+vpc pc_en 0 {vdd}
+vs1 s1_n 0 0
+vs2n s2_n 0 {vdd}
+vs2 s2 0 0
+vrs rs_n 0 {vdd}
+vphr ph_rst 0 {vdd}
+vpha ph_amp 0 0
+ipd fd 0 0
+
+* input port that .noise asks for; nothing refers noise to it
+vnoise nin 0 dc 0 ac 1
+rnoise nin 0 1k noisy=0
+
+* noiseless holds for the nodes a held sample leaves floating at DC
+rfd fd fd_level 1e12 noisy=0
+vfdl fd_level 0 {vfd}
+rc2 xcol.xpix.c2 c2_level 1e12 noisy=0
+vc2l c2_level 0 {vc2}
+rinn xcol.inn out 1e12 noisy=0
+
+* trim code held at mid-range, comparator off
+vcode5 trim_l5 0 {vddd}
+vcode0 trim_l0 0 0
+vcode1 trim_l1 0 0
+vcode2 trim_l2 0 0
+vcode3 trim_l3 0 0
+vcode4 trim_l4 0 0
+vcal cal_l 0 0
+vaz cmp_az_l 0 0
+vlatch cmp_latch_l 0 0
+
+* the column, its 4 pF bus and the next stage's 1 pF
+xcol vdda vddd 0 ibias_pin fd rst s1_n s2_n s2 pc_en rs_n col ph_rst ph_amp
++ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out vref column
+xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+.control
+set num_threads=1
+op
+let high = v(vdda)
+
+* SF1 with its PC load, sampling on C1
+noise v(xcol.xpix.c1) vnoise dec 10 1 10g
+let n_c1_v2 = onoise_total^2
+print n_c1_v2
+
+* SF2 and the column load on the bus, row selected, PH_RST high
+alter vpc dc=0
+alter vs1 dc = op1.high
+alter vrs dc=0
+noise v(col) vnoise dec 10 1 10g
+let n_col_v2 = onoise_total^2
+print n_col_v2
+
+* the OTA in reset, unity feedback
+noise v(out) vnoise dec 10 1 10g
+let n_inn_rst_v2 = onoise_total^2
+print n_inn_rst_v2
+
+* the OTA in amplify, feedback through Cf
+alter vphr dc=0
+alter vpha dc = op1.high
+noise v(out) vnoise dec 10 1 10g
+let n_out_amp_v2 = onoise_total^2
+print n_out_amp_v2
+
+* references
+noise v(vref) vnoise dec 10 1 10g
+let n_vref_v2 = onoise_total^2
+print n_vref_v2
+noise v(xcol.vtm) vnoise dec 10 1 10g
+let n_vtm_v2 = onoise_total^2
+print n_vtm_v2
+.endc
+.end

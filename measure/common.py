@@ -1,0 +1,47 @@
+"""Reading what a bench wrote, and printing figures as 'name = number'."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s.*)?$")
+
+
+class MeasureError(Exception):
+    """An input is missing or garbled, so no figure can be given."""
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def values(text, names):
+    """The last value printed as 'name = number' for each name; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    result = {name: found[name.lower()] for name in names}
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"not finite: {', '.join(bad)}")
+    return result
+
+
+def log_values(names, log="run.log"):
+    path = folder() / log
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    return values(path.read_text(errors="replace"), names)
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")

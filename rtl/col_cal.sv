@@ -1,0 +1,90 @@
+`timescale 10ns / 10ns
+
+module col_cal #(
+  parameter int ROW_CLOCKS = 100,
+  parameter int AZ_CLOCKS = 30,
+  parameter int STROBE_CLOCK = 97,
+  parameter int WAIT_ROWS = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       row_start,
+  input  logic       cmp,
+  output logic [5:0] trim,
+  output logic       cal,
+  output logic       cmp_az,
+  output logic       cmp_latch
+);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, FINISH} state_t;
+
+  localparam int COUNT_BITS = $clog2(ROW_CLOCKS + 1);
+  localparam int WAIT_BITS = $clog2(WAIT_ROWS + 1);
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  state_t     state;
+  logic [COUNT_BITS-1:0] count;
+  logic [WAIT_BITS-1:0]  rows;
+  logic [2:0] bit_index;
+
+  // reset: asynchronous assert, synchronous release
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign reset_n = reset_sync[1];
+
+  // clock count within the row
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) count <= COUNT_BITS'(ROW_CLOCKS);
+    else if (row_start) count <= '0;
+    else if (count != COUNT_BITS'(ROW_CLOCKS)) count <= count + 1'b1;
+  end
+
+  // search
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= IDLE;
+      rows <= '0;
+      bit_index <= 3'd5;
+      trim <= '0;
+      cal <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          cal <= 1'b1;
+          state <= SETTLE;
+        end
+        SETTLE: if (row_start) begin
+          // the references settle with the row deselected before the first decision
+          if (rows == WAIT_BITS'(WAIT_ROWS)) state <= SEARCH;
+          else rows <= rows + 1'b1;
+        end
+        SEARCH: begin
+          if (count == COUNT_BITS'(1)) trim[bit_index] <= 1'b1;
+          if (count == COUNT_BITS'(STROBE_CLOCK)) begin
+            // a bit is kept while OUT is still above VREF
+            if (!cmp) trim[bit_index] <= 1'b0;
+            if (bit_index == 3'd0) state <= FINISH;
+            else bit_index <= bit_index - 1'b1;
+          end
+        end
+        FINISH: if (count == COUNT_BITS'(1)) cal <= 1'b0;
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // comparator phases, calibration rows only
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cmp_az <= 1'b0;
+      cmp_latch <= 1'b0;
+    end else begin
+      cmp_az <= cal && (row_start || (count < COUNT_BITS'(AZ_CLOCKS - 1)));
+      cmp_latch <= cal && !row_start && (count >= COUNT_BITS'(STROBE_CLOCK - 1)) && (count < COUNT_BITS'(ROW_CLOCKS));
+    end
+  end
+
+endmodule

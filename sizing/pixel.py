@@ -1,0 +1,65 @@
+"""Sizes of the pixel from the gm/ID tables at tt."""
+
+import numpy as np
+
+from gmid import Device
+
+CORNER = "tt"
+PC_CURRENT = 1e-6
+BUS_CURRENT = 10e-6
+CAP_DENSITY = 2e-15
+CAP_GROW = 0.15
+
+
+def gmid_at(device, length, id_per_um):
+    """gm/ID at a current density, read on the strong-inversion side of the peak."""
+    rows = device._curve(length)
+    density = rows["id"] / 10.0
+    ratio = rows["gm"] / rows["id"]
+    useful = density > 1e-9
+    order = np.argsort(density[useful])
+    return float(np.interp(np.log(id_per_um), np.log(density[useful][order]), ratio[useful][order]))
+
+
+def cap_side(farads):
+    return round((farads / CAP_DENSITY) ** 0.5 - CAP_GROW, 2)
+
+
+def sizes():
+    native = Device("nfet_05v0_nvt", CORNER)
+    nmos = Device("nfet_g5v0d10v5", CORNER)
+    result = {}
+
+    # reset: narrowest native at the shortest length, its overlap sets the kick on FD when RST falls
+    result["reset"] = (0.42, 0.9, None)
+
+    # SF1: wide and short, so 1 uA sits in weak inversion and the drop stays near 0.5 V at ss_cold
+    width, length = 4.0, 0.9
+    result["follower1"] = (width, length, gmid_at(native, length, PC_CURRENT / width))
+
+    # PC load at L = 2 for output resistance, width for gm/ID near 12 at 1 uA
+    width, length = 2.0, 2.0
+    result["pc_load"] = (width, length, gmid_at(nmos, length, PC_CURRENT / width))
+
+    # S1, S2 and the dummy: only the 0.5 um bin keeps overdrive at the bright end
+    result["switch"] = (1.0, 0.5, None)
+
+    # SF2: 10 uA at gm/ID near 9 keeps its gate, and the charge it moves on C2, small
+    width, length = 2.0, 1.0
+    result["follower2"] = (width, length, gmid_at(native, length, BUS_CURRENT / width))
+
+    # row select: fully on with Vsg = VDDA, 2 um keeps its drop at 10 uA to a few mV
+    result["row_select"] = (2.0, 0.5, None)
+
+    result["hold_cap_side"] = cap_side(100e-15)
+    return result
+
+
+if __name__ == "__main__":
+    for name, value in sizes().items():
+        if isinstance(value, tuple):
+            width, length, gmid = value
+            note = f"  gm/id {gmid:.1f}" if gmid is not None else ""
+            print(f"{name:12s} w={width} l={length}{note}")
+        else:
+            print(f"{name:12s} {value}")

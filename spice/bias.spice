@@ -1,0 +1,49 @@
+.subckt bias VDDA GND VBN VBNC PC_EN PC IB_OTA CMP_EN IB_CMP VREF VTL VTM VTH
+
+* ota current
+xota1 ota_mirror VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48  $ two col_load units, 2.5 uA
+xota2 ota_mirror VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+xota_cascode1 IB_OTA VBNC ota_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xota_cascode2 IB_OTA VBNC ota_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* comparator current
+* the switch in the mirror sources cuts the current to zero while CMP_EN is low
+xcomparator1 comparator_mirror VBN comparator_source GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+xcomparator2 comparator_mirror VBN comparator_source GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+xcomparator_cascode1 IB_CMP VBNC comparator_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcomparator_cascode2 IB_CMP VBNC comparator_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xcomparator_switch comparator_source CMP_EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide, about 1 mV at 2.5 uA
+
+* pmos reference
+xreference1 reference_mirror VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+xreference_cascode1 pmos_gate VBNC reference_mirror GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpmos_diode1 pmos_gate pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 0.625 uA unit at gm/id 8, l=4 for matching
+xpmos_diode2 pmos_gate pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+
+* vref
+xvref_source1 VREF pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xvref_source2 VREF pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xvref_source3 VREF pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xvref_source4 VREF pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xvref_diode VREF VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.85 l=2 ad=0.5365 as=0.5365 pd=4.28 ps=4.28  $ 2.5 uA at gm/id 8, 250 ns with the 5 pF
+xvref_cap VREF GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9  $ 5 pF
+
+* trim ladder
+xladder_source1 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xladder_source2 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xladder_high VTH VTM GND sky130_fd_pr__res_high_po w=0.69 l=62.6  $ 30 kohm, 37.5 mV at 1.25 uA
+xladder_low VTM VTL GND sky130_fd_pr__res_high_po w=0.69 l=62.6
+xladder_diode VTL VTL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ gm/id 5 puts vtl near 1.2 V
+xvth_cap VTH GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+xvtm_cap VTM GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+xvtl_cap VTL GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+
+* pc line
+xpc_source pc_source pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xpc_switch PC PC_EN pc_source GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_replica PC PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28  $ pc load scaled to 0.625 uA, 8 % wider for the load's higher vds
+xpc_pulldown PC pc_off GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc_inverter_p pc_off PC_EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc_inverter_n pc_off PC_EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias
