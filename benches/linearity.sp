@@ -2,7 +2,7 @@
 
 .include ../spice/column.spice
 
-.param qstep=0.32f rclk=1k
+.param qstep=0.36f rclk=1k
 
 * supplies, settled
 vvdda vdda 0 {vdd}

@@ -51,40 +51,43 @@ xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let high = v(vdda)
 
 * SF1 with its PC load, sampling on C1
-noise v(xcol.xpix.c1) vnoise dec 10 1 10g
-let n_c1_v2 = onoise_total^2
-print n_c1_v2
+noise v(xcol.xpix.c1) vnoise dec 20 1 10g
+setplot noise1
+wrdata pixel_psd.txt onoise_spectrum
 
 * SF2 and the column load on the bus, row selected, PH_RST high
 alter vpc dc=0
 alter vs1 dc = op1.high
 alter vrs dc=0
-noise v(col) vnoise dec 10 1 10g
-let n_col_v2 = onoise_total^2
-print n_col_v2
+noise v(col) vnoise dec 20 1 10g
+setplot noise3
+wrdata bus_psd.txt onoise_spectrum
 
-* the OTA in reset, unity feedback
-noise v(out) vnoise dec 10 1 10g
-let n_inn_rst_v2 = onoise_total^2
-print n_inn_rst_v2
+* the OTA in reset, unity feedback, row deselected so the bus adds nothing
+alter vrs dc = op1.high
+noise v(out) vnoise dec 20 1 10g
+setplot noise5
+wrdata reset_psd.txt onoise_spectrum
 
 * the OTA in amplify, feedback through Cf
 alter vphr dc=0
 alter vpha dc = op1.high
-noise v(out) vnoise dec 10 1 10g
-let n_out_amp_v2 = onoise_total^2
-print n_out_amp_v2
+noise v(out) vnoise dec 20 1 10g
+setplot noise7
+wrdata amplify_psd.txt onoise_spectrum
 
 * references
-noise v(vref) vnoise dec 10 1 10g
-let n_vref_v2 = onoise_total^2
-print n_vref_v2
-noise v(xcol.vtm) vnoise dec 10 1 10g
-let n_vtm_v2 = onoise_total^2
-print n_vtm_v2
+noise v(vref) vnoise dec 20 1 10g
+setplot noise9
+wrdata vref_psd.txt onoise_spectrum
+noise v(xcol.vtm) vnoise dec 20 1 10g
+setplot noise11
+wrdata vtm_psd.txt onoise_spectrum
 .endc
 .end

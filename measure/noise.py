@@ -1,46 +1,81 @@
-"""Read noise at the bus, an estimate: integrated .noise of each phase with its CDS weight, plus kT/C.
+"""Read noise at the bus, an estimate: .noise spectra of each phase weighted by their CDS sampling, plus kT/C.
 
-ngspice has no periodic noise analysis, so each phase is a .noise run with the switches in their DC state,
-integrated over the whole band, and the sampled capacitors add kT/C. Where a switch's own thermal noise is
-also in a .noise run, kT/C counts it twice, which errs high.
+ngspice has no periodic noise analysis, so each phase is a .noise run with the switches in their DC state. A
+noise that reaches OUT as a x n(t2) - b x n(t1) has the variance of its spectrum S(f) weighted by
+a^2 + b^2 - 2ab cos(2 pi f (t2 - t1)), which cancels what is slow against the sample spacing. The sampled
+capacitors add kT/C. Where a switch's own thermal noise is also in a .noise run, kT/C counts it twice, which
+errs high.
 """
 
 import math
 import os
 import sys
 
-from .common import MeasureError, emit, log_values
+import numpy as np
+
+from .common import MeasureError, emit, folder
 
 BOLTZMANN = 1.380649e-23
 C1 = C2 = 100e-15
 CIN, CF, CTRIM, CNEXT = 400e-15, 100e-15, 65 * 2.65e-15, 1e-12
-RAW = ["n_c1_v2", "n_col_v2", "n_inn_rst_v2", "n_out_amp_v2", "n_vref_v2", "n_vtm_v2"]
+CINN = CIN + CF + CTRIM
+# sample spacings: C2 at 2.0 us and C1 at 4.0 us of the global sample; SHR at 1.7 us and SHS at 4.85 us of the row
+T_PIXEL = 2.0e-6
+T_ROW = 3.15e-6
+SPECTRA = ("pixel", "bus", "reset", "amplify", "vref", "vtm")
 
 
-def contributions(raw, temp_c):
-    bad = [name for name, value in raw.items() if not value >= 0]
-    if bad:
-        raise MeasureError(f"negative or undefined integrated noise: {', '.join(bad)}")
+def read_spectrum(path):
+    """Frequency and output noise density (V/sqrt(Hz)) from a wrdata file of onoise_spectrum."""
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} is not frequency and onoise_spectrum")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the frequencies do not rise")
+    if np.any(data[:, 1] < 0):
+        raise MeasureError(f"{path}: negative noise density")
+    return data[:, 0], data[:, 1]
+
+
+def sampled_variance(frequency, density, a, b, spacing):
+    """Variance of a x n(t + spacing) - b x n(t) for a noise of this one-sided density."""
+    power = density ** 2
+    low, high = frequency[:-1], frequency[1:]
+    width = high - low
+    middle = (power[:-1] + power[1:]) / 2
+    # the cosine averaged over each interval, so that a coarse log grid does not alias it
+    cosine = (np.sin(2 * np.pi * high * spacing) - np.sin(2 * np.pi * low * spacing)) / (2 * np.pi * spacing * width)
+    return float(np.sum(middle * width * (a * a + b * b - 2 * a * b * cosine)))
+
+
+def contributions(spectra, temp_c):
     kt = BOLTZMANN * (temp_c + 273.15)
     gain = CIN / CF
-    inn = CIN + CF + CTRIM
+    refer = CINN / CIN
+    beta = CF / CINN
+    ota_reset = sampled_variance(*spectra["reset"], 1, 1, T_ROW) / 2
+    ota_amplify = sampled_variance(*spectra["amplify"], beta, beta, T_ROW) / 2
     return {
-        # (V1 - V2) / 2 at SF2's gate; SF2's gain is taken as 1, which errs high
-        "pixel": 2 * (raw["n_c1_v2"] + kt / C1) / 4,
-        # the bus is sampled at SHR and at SHS
-        "bus": 2 * raw["n_col_v2"],
-        # the charge frozen on INN at SHR reaches OUT through Cf, so the bus sees it times (Cin+Cf+Ctrim)/Cin
-        "reset": (raw["n_inn_rst_v2"] + kt / inn) * (inn / CIN) ** 2,
-        "amplify": raw["n_out_amp_v2"] / gain ** 2,
+        # (V1 - V2) / 2 at SF2's gate, whose gain is taken as 1, which errs high
+        "pixel": sampled_variance(*spectra["pixel"], 0.5, 0.5, T_PIXEL) + (kt / C1 + kt / C2) / 4,
+        "bus": sampled_variance(*spectra["bus"], 1, 1, T_ROW),
+        # the OTA's input noise at SHS less that frozen on INN at SHR, with each phase's own band
+        "ota": (ota_reset + ota_amplify) * refer ** 2,
+        "reset_switch": kt / CINN * refer ** 2,
         "output": kt / CNEXT / gain ** 2,
-        # OUT carries 5 VREF(SHS) - 4 VREF(SHR); the trim's bottom plates move from VTM to VTH or VTL
-        "vref": (25 + 16) * raw["n_vref_v2"] / gain ** 2,
-        "vt": 2 * (CTRIM / CF) ** 2 * raw["n_vtm_v2"] / gain ** 2,
+        # OUT carries 5 VREF(SHS) - 4 VREF(SHR); the trim plates leave VTM at SHR for VTH or VTL at SHS
+        "vref": sampled_variance(*spectra["vref"], 5, 4, T_ROW) / gain ** 2,
+        "vt": sampled_variance(*spectra["vtm"], CTRIM / CF, CTRIM / CF, T_ROW) / gain ** 2,
     }
 
 
-def figures(raw, temp_c):
-    parts = contributions(raw, temp_c)
+def figures(spectra, temp_c):
+    parts = contributions(spectra, temp_c)
     result = {"total_uv": math.sqrt(sum(parts.values())) * 1e6}
     result |= {f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()}
     return result
@@ -50,7 +85,8 @@ def main():
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise MeasureError("SIGNOFF_TEMP is not set")
-    for name, value in figures(log_values(RAW), float(temp)).items():
+    spectra = {name: read_spectrum(folder() / f"{name}_psd.txt") for name in SPECTRA}
+    for name, value in figures(spectra, float(temp)).items():
         emit(name, value)
 
 

@@ -77,10 +77,11 @@ def sizes():
     result["vref_diode"] = (round_width(vref_current / vref["id_per_um"], 0.05), 2.0, vref["vgs"])
     result["vref_tau_ns"] = 5e-12 / (8 * vref_current) * 1e9
 
-    # ladder: 1.25 uA, two 30 kohm legs give 75 mV, its diode at gm/ID 5 and L = 4 puts VTL near 1.17 V
+    # ladder: 1.25 uA, two 30 kohm legs give 75 mV; its diode at gm/ID 20 makes 40 kohm against the taps'
+    # 15 pF, so the common mode recovers from each row's trim kick in about 0.6 us, and VTL sits near 0.76 V
     ladder_current = LADDER_UNITS * PMOS_UNIT
-    ladder = nmos.at_gmid(4.0, 5)
-    result["ladder_diode"] = (round_width(ladder_current / ladder["id_per_um"], 0.05), 4.0, ladder["vgs"])
+    ladder = nmos.at_gmid(1.0, 20)
+    result["ladder_diode"] = (round_width(ladder_current / ladder["id_per_um"], 0.05), 1.0, ladder["vgs"])
     leg = 0.075 / 2 / ladder_current
     result["ladder_leg"] = (RESISTOR_WIDTH, resistor_length(leg), leg)
 
