@@ -23,7 +23,7 @@ tables:
 	cd sizing && $(PYTHON) tables.py --corner $(CORNER)
 
 sizes:
-	cd sizing && for block in pixel bias ota comparator; do $(PYTHON) $$block.py --corner $(CORNER) || exit 1; done
+	cd sizing && for block in pixel bias ota comparator; do $(PYTHON) $$block.py || exit 1; done
 
 # the main job: one row read at the typical corner, its figures and a plot of OUT, COL and the trim code
 read: setup rtl

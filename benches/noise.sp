@@ -32,6 +32,9 @@ rc2 xcol.xpix.c2 c2_level 1e12 noisy=0
 vc2l c2_level 0 {vc2}
 rinn xcol.inn out 1e12 noisy=0
 
+* The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise, so the reset switch is held open and,
+* where the OTA must be in unity feedback, rinn stands for its on-resistance (5 kohm) without noise; kT/C is added instead.
+
 * trim code held at mid-range, comparator off
 vcode5 trim_l5 0 {vddd}
 vcode0 trim_l0 0 0
@@ -57,36 +60,38 @@ op
 let high = v(vdda)
 
 * SF1 with its PC load, sampling on C1
-noise v(xcol.xpix.c1) vnoise dec 20 1 10g
+noise v(xcol.xpix.c1) vnoise dec 20 1 1g
 setplot noise1
 wrdata pixel_psd.txt onoise_spectrum
 
-* SF2 and the column load on the bus, row selected, PH_RST high
+* SF2 and the column load on the bus, row selected, the OTA in unity feedback through rinn
+alter vphr dc=0
+alter rinn r=5k
 alter vpc dc=0
 alter vs1 dc = op1.high
 alter vrs dc=0
-noise v(col) vnoise dec 20 1 10g
+noise v(col) vnoise dec 20 1 1g
 setplot noise3
 wrdata bus_psd.txt onoise_spectrum
 
-* the OTA in reset, unity feedback, row deselected so the bus adds nothing
+* the OTA in reset, unity feedback through rinn, row deselected so the bus adds nothing
 alter vrs dc = op1.high
-noise v(out) vnoise dec 20 1 10g
+noise v(out) vnoise dec 20 1 1g
 setplot noise5
 wrdata reset_psd.txt onoise_spectrum
 
 * the OTA in amplify, feedback through Cf
-alter vphr dc=0
+alter rinn r=1e12
 alter vpha dc = op1.high
-noise v(out) vnoise dec 20 1 10g
+noise v(out) vnoise dec 20 1 1g
 setplot noise7
 wrdata amplify_psd.txt onoise_spectrum
 
 * references
-noise v(vref) vnoise dec 20 1 10g
+noise v(vref) vnoise dec 20 1 1g
 setplot noise9
 wrdata vref_psd.txt onoise_spectrum
-noise v(xcol.vtm) vnoise dec 20 1 10g
+noise v(xcol.vtm) vnoise dec 20 1 1g
 setplot noise11
 wrdata vtm_psd.txt onoise_spectrum
 .endc

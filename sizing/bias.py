@@ -16,7 +16,7 @@ REFERENCE_UNITS = 1
 PMOS_UNIT = UNIT / 2
 PMOS_REFERENCE_UNITS = 2
 VREF_UNITS = 4
-LADDER_UNITS = 2
+LADDER_UNITS = 4
 PC_UNITS = 1
 
 PC_LOAD_CURRENT = 1e-6
@@ -77,8 +77,8 @@ def sizes():
     result["vref_diode"] = (round_width(vref_current / vref["id_per_um"], 0.05), 2.0, vref["vgs"])
     result["vref_tau_ns"] = 5e-12 / (8 * vref_current) * 1e9
 
-    # ladder: 1.25 uA, two 30 kohm legs give 75 mV; its diode at gm/ID 20 makes 40 kohm against the taps'
-    # 15 pF, so the common mode recovers from each row's trim kick in about 0.6 us, and VTL sits near 0.76 V
+    # ladder: 2.5 uA, two 15 kohm legs give 75 mV; its diode at gm/ID 20 makes 20 kohm against the taps
+    # 15 pF, so the common mode recovers from the bus step at a row start in about 0.4 us; VTL sits near 0.76 V
     ladder_current = LADDER_UNITS * PMOS_UNIT
     ladder = nmos.at_gmid(1.0, 20)
     result["ladder_diode"] = (round_width(ladder_current / ladder["id_per_um"], 0.05), 1.0, ladder["vgs"])

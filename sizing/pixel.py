@@ -9,6 +9,7 @@ PC_CURRENT = 1e-6
 BUS_CURRENT = 10e-6
 CAP_DENSITY = 2e-15
 CAP_GROW = 0.15
+S1_KICK_RATIO = 1.4
 
 
 def gmid_at(device, length, id_per_um):
@@ -41,8 +42,14 @@ def sizes():
     width, length = 2.0, 2.0
     result["pc_load"] = (width, length, gmid_at(nmos, length, PC_CURRENT / width))
 
-    # S1, S2 and the dummy: only the 0.5 um bin keeps overdrive at the bright end
-    result["switch"] = (1.0, 0.5, None)
+    # S1 at the narrowest allowed width: only the 0.5 um bin keeps overdrive at the bright end
+    result["s1"] = (1.0, 0.5, None)
+
+    # S1 opens into SF1, which cannot sink its charge, so C1 takes 1.4 to 1.6 times the kick per
+    # micron that S2 puts on C2. S2 and its dummy are widened by the low end of that ratio, which
+    # balances the dark read at ss_cold against ff_cold.
+    result["s2"] = (round(1.0 * S1_KICK_RATIO, 2), 0.5, None)
+    result["s2_dummy"] = result["s2"]
 
     # SF2: 10 uA at gm/ID near 9 keeps its gate, and the charge it moves on C2, small
     width, length = 2.0, 1.0

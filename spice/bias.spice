@@ -31,9 +31,11 @@ xvref_cap VREF GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9  $ 5 pF
 * trim ladder
 xladder_source1 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
 xladder_source2 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xladder_high VTH VTM GND sky130_fd_pr__res_high_po w=0.69 l=62.6  $ 30 kohm, 37.5 mV at 1.25 uA
-xladder_low VTM VTL GND sky130_fd_pr__res_high_po w=0.69 l=62.6
-xladder_diode VTL VTL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ gm/id 20, 40 kohm into 15 pF, recovers from the row's kick in 0.6 us
+xladder_source3 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xladder_source4 VTH pmos_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xladder_high VTH VTM GND sky130_fd_pr__res_high_po w=0.69 l=30.7  $ 15 kohm, 37.5 mV at 2.5 uA
+xladder_low VTM VTL GND sky130_fd_pr__res_high_po w=0.69 l=30.7
+xladder_diode VTL VTL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ gm/id 20, 20 kohm into 15 pF: the taps recover from a row start's bus step in 0.4 us
 xvth_cap VTH GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xvtm_cap VTM GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xvtl_cap VTL GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9

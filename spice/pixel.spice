@@ -7,10 +7,11 @@ xfollower1 VDDA FD sample GND sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1
 xpc_load sample PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA at gm/id 12
 
 * sample and hold
-* s1, s2's dummy and s2 sit on one c1 diffusion, so each has half a strip there; c1's junction leakage sets the hold droop
-xs1 sample S1_N c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.145 as=0.29 pd=0.58 ps=2.58  $ only the 0.5 um bin keeps overdrive at ss_cold
-xs2 c1 S2_N c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.145 as=0.29 pd=0.58 ps=2.58
-xs2_dummy c1 S2 c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.145 as=0.145 pd=0.58 ps=0.58  $ returns s2's charge to c1
+* s1, s2 and the dummy share one c1 diffusion, so each has half a strip there
+xs1 sample S1_N c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=0.58  $ only the 0.5 um bin keeps overdrive at ss_cold
+* s2 is wider than s1 because s1 opens into a follower that cannot sink, so more of its charge lands on c1
+xs2 c1 S2_N c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.406 pd=0.58 ps=3.38  $ c2's kick matches s1's on c1
+xs2_dummy c1 S2 c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58  $ returns s2's charge to c1
 xc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF
 xc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 

@@ -1,0 +1,73 @@
+# woodshutter column
+
+woodshutter column is the pixel-and-column readout IP of a SKY130 global-shutter machine-vision sensor. One 8T
+voltage-domain pixel drives a 4 pF column bus, which a switched-capacitor CDS stage of gain 4 reads by charge
+sharing with S2 left closed. At power-up a SystemVerilog state machine trims the column offset with a 6-bit
+capacitive array, by binary search on the decisions of an auto-zeroed latch comparator, so that the offset left
+at the bus is a fraction of a millivolt rather than a fixed-pattern term for the camera to correct. The analog
+runs on 5 V devices from 3.0 to 3.6 V and the logic on 1.8 V, from -20 to 85 C. Every block is hand-written
+SPICE on the kit's devices, sized from gm/ID tables generated in ngspice.
+
+```
+            pixel (one per row)                                column (one per column)
+  VDDA ─ RST        VDDA ─ RS (PMOS, drain side)
+          │                 │
+  FD ─────┴─ SF1 ─┬─ S1 ─┬─ S2 ─┬─ SF2 ─┬──── COL (4 pF) ──┬─ Cin ─┬─[ OTA ]─┬── OUT ── next stage (1 pF)
+  (charge from    PC    C1    C2 │       │                  │       ├── Cf ───┤
+   the bench)          dummy     │   col_load (10 uA)  ─────┘       ├─ reset ─┘
+                                                                    └─ trim array (6 bit + half LSB) ← VTL VTM VTH
+  bias: VREF, VTL VTM VTH, OTA and comparator currents, PC line
+  comparator (OUT against VREF, powered in calibration only) ─ lvl_down ─► col_cal (1.8 V) ─ lvl_up ─► trim, phases
+```
+
+## Results
+
+Figures of the first transistor-level cut, schematic (no layout is extracted yet), each from the named run of
+`signoff sim signoff/column.toml BENCH --corner CORNER`. The specification's limit is beside each.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Read error, dark and bright rows after the power-up trim | see table below | 2 % of FS | read, every corner |
+| Supply current over a row | 34.3 uA | 60 uA | read, tt |
+| Residual offset after trim, worst of 30 samples | see table below | 2.5 mV at the bus | trim, tt, 30 samples |
+| Linearity, deviation from a straight line over 0 to 0.6 V of FD swing | 0.063 % of FS | 2 % | linearity, tt |
+| Settling at SHS against the run with both phases 20 us longer | 0.40 % of FS | 0.2 % | settle, tt |
+| Read noise at the bus, estimate | 396 uV rms | 450 uV | noise, worst of tt, ss_hot, ff_cold |
+| OTA phase margin, amplify and reset | 89.4 and 79.2 degrees, worst corner | 60 degrees | ota_loop, every corner |
+| Comparator auto-zero loop phase margin | 89.4 degrees, worst corner | 60 degrees | cmp_loop, every corner |
+
+The last full run of `signoff run` and what it left open are in the sign-off section below.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45 with its Icarus co-simulation
+library, Icarus Verilog, `signoff`, and the SKY130 kit under `$PDK_ROOT`); they install the Python packages the
+project imports.
+
+```
+make read     # the main job: a row read at tt, its figures, and build/read_tt.png of OUT, COL and the trim code
+make test     # the tests of the measurement code and the calibration logic
+```
+
+`make sim BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine, which runs the benches at the
+specification's corners, holds each figure to its limit and prints a verdict. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. While rows are unmet or parts are not built, the run ends `SIGNOFF OPEN` and
+every open item stands in `signoff/pending`, which CI prints. `signoff/column.limits.toml` is an unchanged copy of
+the locked limits.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| spice/ | one subcircuit a file: pixel, col_load, bias, ota, cds, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level that benches include |
+| rtl/ | col_cal, the power-up calibration logic |
+| benches/ | ngspice decks, one a bench, and the co-simulation harness of col_cal |
+| measure/ | the measurements that the benches' post steps run |
+| sizing/ | the gm/ID table generator and the sizing scripts of each block |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements and the logic, and the planted faults |
+| doc/ | design review, design notes |
