@@ -35,6 +35,13 @@ rinn xcol.inn out 1e12 noisy=0
 * The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise, so the reset switch is held open and,
 * where the OTA must be in unity feedback, rinn stands for its on-resistance (5 kohm) without noise; kT/C is added instead.
 
+* The references' noise reaches OUT through the OTA's input and the trim plates too, and the vref and vt terms
+* count it with its own CDS weights, so these bench capacitors hold the references quiet in the OTA's runs.
+cquiet_vref vref 0 1e-18
+cquiet_vth xcol.vth 0 1e-18
+cquiet_vtm xcol.vtm 0 1e-18
+cquiet_vtl xcol.vtl 0 1e-18
+
 * trim code held at mid-range, comparator off
 vcode5 trim_l5 0 {vddd}
 vcode0 trim_l0 0 0
@@ -76,6 +83,10 @@ wrdata bus_psd.txt onoise_spectrum
 
 * the OTA in reset, unity feedback through rinn, row deselected so the bus adds nothing
 alter vrs dc = op1.high
+alter cquiet_vref c=1
+alter cquiet_vth c=1
+alter cquiet_vtm c=1
+alter cquiet_vtl c=1
 noise v(out) vnoise dec 20 1 1g
 setplot noise5
 wrdata reset_psd.txt onoise_spectrum
@@ -87,7 +98,11 @@ noise v(out) vnoise dec 20 1 1g
 setplot noise7
 wrdata amplify_psd.txt onoise_spectrum
 
-* references
+* references, no longer held quiet
+alter cquiet_vref c=1e-18
+alter cquiet_vth c=1e-18
+alter cquiet_vtm c=1e-18
+alter cquiet_vtl c=1e-18
 noise v(vref) vnoise dec 20 1 1g
 setplot noise9
 wrdata vref_psd.txt onoise_spectrum

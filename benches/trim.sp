@@ -62,7 +62,7 @@ xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 .control
 set num_threads=1
-save v(out) v(vref) v(xcol.cal) v(xcol.t0) v(xcol.t1) v(xcol.t2) v(xcol.t3) v(xcol.t4) v(xcol.t5)
+save v(out) v(vref) v(xcol.vtm) v(xcol.cal) v(xcol.t0) v(xcol.t1) v(xcol.t2) v(xcol.t3) v(xcol.t4) v(xcol.t5)
 tran 5n 60u 0 20n
 
 * first two decision rows, and the deselected row after calibration
@@ -74,6 +74,12 @@ meas tran bit5 find v(xcol.t5) at=34u
 meas tran out_trimmed find v(out) at=59.85u
 meas tran vref_trimmed find v(vref) at=59.85u
 meas tran cal_check find v(xcol.cal) at=59u
+
+* references at the SHR of the first decision and of the checked row
+meas tran vref_early find v(vref) at=26.7u
+meas tran vref_late find v(vref) at=56.7u
+meas tran vtm_early find v(xcol.vtm) at=26.7u
+meas tran vtm_late find v(xcol.vtm) at=56.7u
 meas tran trim0 find v(xcol.t0) at=59u
 meas tran trim1 find v(xcol.t1) at=59u
 meas tran trim2 find v(xcol.t2) at=59u

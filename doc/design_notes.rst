@@ -20,6 +20,11 @@ PC load current high
    An exactly scaled replica of the PC load gave 1.09 to 1.14 uA, because the load's drain sits near 2 V and the
    replica's near 0.9 V. The replica is 8 % wider, which gives 0.98 to 1.04 uA over the corners.
 
+Dark offset from unequal switch charge
+   S1 opens into a follower that cannot sink current, so C1 took about 1.5 times the switch charge per micron
+   that S2 put on C2, and a dark read came out at +2.3 mV at the bus at tt. S2 and its dummy are 1.4 um wide,
+   which brings the dark offset within about 0.6 mV from ss_cold to ff_cold in a pixel run.
+
 C2 sampled with the row deselected
    With RS_N high during the global sample, SF2's gate charge (about 12 fC with this SF2) moved C2 by 120 mV at tt
    when the row was selected for the read. RS_N is now held low until S2 has opened, and C2 moves by 0.24 mV.
@@ -34,8 +39,14 @@ IBIAS and VBNC on one node
 Trim references slow after each row
    The trim ladder's diode at gm/ID 5 gave the three taps a common-mode time constant of about 2.4 us against their
    15 pF, so VTM was still recovering from the previous row's trim kick at SHR and the settling run saw 1.5 mV of
-   it. The diode now runs at gm/ID 20 (15/1 um), about 0.6 us, and the taps settle within 0.1 mV 18 us after the
-   supply ramp at tt.
+   it. The diode was moved to gm/ID 20 (15/1 um), about 0.6 us.
+
+Trim references kicked by the bus at a row start
+   When the row is selected, COL steps by up to 1.8 V and INN follows it until the OTA slews back, and the trim
+   plates, which sit on VTM in the reset phase, push that charge into the ladder. At ss_hot VTM was still 1 mV off
+   at SHR, which gave 0.30 % of full scale in the settling run. The ladder now carries 2.5 uA through two 15 kohm
+   legs into a 30/1 um diode, so its common mode recovers in about 0.4 us, and the settling run reads 0.099 % at
+   ss_hot.
 
 OTA and CDS network
 -------------------
@@ -79,6 +90,20 @@ Current with EN low
 
 Whole column
 ------------
+
+Hold droop from the simulator's gmin
+   The shared C1/C2 node drifted up by 27 mV/ms at tt, which alone gave 0.40 % of full scale in the settling run.
+   Every junction on the held nodes carried exactly ngspice's default gmin (1e-12 S) times its reverse voltage,
+   about 1.2 pA each, while the kit's own junction leakage is below 1 fA at tt. Every bench now runs with
+   gmin = 1e-15 (the spice options of the sign-off configuration), and the drift is below 0.1 mV/ms. The same
+   setting moved the floating diffusion's DC level in the noise bench, where gmin had pulled FD, held through a
+   1 Tohm noiseless resistor, to half its intended level: the noise figure at the intended operating point is
+   about 100 uV rms higher than the first estimate.
+
+Negative switch noise in the noise bench
+   At ff_cold the bus spectrum went negative above 2 GHz, because the kit gives a fully-on nfet_g5v0d10v5 negative
+   thermal noise. The noise bench holds the reset switch open and closes the OTA's unity loop through a noiseless
+   5 kohm resistor, sweeps to 1 GHz, and takes the switch's noise from kT/C.
 
 Co-simulation time reversal
    The Icarus shim reports an error each time ngspice retries a time point more than one Verilog precision step

@@ -2,7 +2,8 @@
 
 The first decision row runs with code 32 and the half-LSB unit, within one LSB of no trim, so its output
 gives the untrimmed offset. The second decision row differs from it by 16 codes (bit 4 set, bit 5 kept or
-cleared), which gives the LSB. The deselected row after calibration, with CAL low, gives the trimmed offset.
+cleared), which gives the LSB. The deselected row after calibration, with CAL low, gives the trimmed offset. A reference still settling at the
+first decision shows as a drift of VREF or VTM between that decision's SHR and the checked row's.
 """
 
 import os
@@ -12,7 +13,7 @@ from .common import MeasureError, emit, log_values
 
 GCOL = -4.0
 RAW = ["out_first", "vref_first", "out_second", "vref_second", "bit5", "out_trimmed", "vref_trimmed", "cal_check",
-       *[f"trim{k}" for k in range(6)]]
+       "vref_early", "vref_late", "vtm_early", "vtm_late", *[f"trim{k}" for k in range(6)]]
 
 
 def figures(raw, vdd):
@@ -30,6 +31,8 @@ def figures(raw, vdd):
         "offset_raw_mv": first * 1e3,
         "lsb_mv": lsb * 1e3,
         "code": sum(1 << k for k in range(6) if raw[f"trim{k}"] > vdd / 2),
+        # how far VREF and VTM still moved between the first decision and the checked row
+        "ref_drift_mv": max(abs(raw["vref_late"] - raw["vref_early"]), abs(raw["vtm_late"] - raw["vtm_early"])) * 1e3,
     }
 
 

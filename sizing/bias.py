@@ -17,11 +17,11 @@ PMOS_UNIT = UNIT / 2
 PMOS_REFERENCE_UNITS = 2
 VREF_UNITS = 4
 LADDER_UNITS = 4
-PC_UNITS = 1
+PC_UNITS = 0.5
 
 PC_LOAD_CURRENT = 1e-6
-PC_LOAD_WIDTH = 2.0
-PC_LOAD_LENGTH = 2.0
+PC_LOAD_WIDTH = 1.4
+PC_LOAD_LENGTH = 8.0
 
 # res_high_po body: 325 ohm/sq at tt, one head of about 345.8 ohm um / (w + 0.156)
 SHEET = 325.0
@@ -71,11 +71,21 @@ def sizes():
     pmos_unit = pmos.at_gmid(4.0, 8)
     result["pmos_unit"] = (round_width(PMOS_UNIT / pmos_unit["id_per_um"], 0.05), 4.0, pmos_unit["vgs"])
 
-    # VREF diode: 2.5 uA at gm/ID 8 gives about 1.0 V and gm near 20 uS, 250 ns with 5 pF
+    # VREF diode: 2.5 uA at gm/ID 10.9 gives about 0.94 V and gm near 27 uS; sized at L = 4 and built at
+    # twice the width and length for less 1/f noise
     vref_current = VREF_UNITS * PMOS_UNIT
-    vref = nmos.at_gmid(2.0, 8)
-    result["vref_diode"] = (round_width(vref_current / vref["id_per_um"], 0.05), 2.0, vref["vgs"])
-    result["vref_tau_ns"] = 5e-12 / (8 * vref_current) * 1e9
+    vref = nmos.at_gmid(4.0, 10.9)
+    result["vref_diode"] = (round_width(2 * vref_current / vref["id_per_um"], 0.1), 8.0, vref["vgs"])
+
+    # VREF decoupling: 7.5 pF, 0.3 us against the diode, so a row-start kick is gone by SHR
+    result["vref_cap_side"] = cap_side(7.5e-12)
+    result["vref_tau_ns"] = 7.5e-12 / (11 * vref_current) * 1e9
+
+    # mirror gate filter: the reference branch's noise is mirrored with a gain of two into VREF, so the
+    # PMOS outputs take their gate through 190 kohm and 4 pF (0.76 us). The cap is small because the
+    # 1.25 uA reference must slew it at power-up.
+    result["gate_filter"] = (0.35, resistor_length(190e3, 0.35), 190e3)
+    result["gate_cap_side"] = cap_side(4e-12)
 
     # ladder: 2.5 uA, two 15 kohm legs give 75 mV; its diode at gm/ID 20 makes 20 kohm against the taps
     # 15 pF, so the common mode recovers from the bus step at a row start in about 0.4 us; VTL sits near 0.76 V
@@ -85,12 +95,15 @@ def sizes():
     leg = 0.075 / 2 / ladder_current
     result["ladder_leg"] = (RESISTOR_WIDTH, resistor_length(leg), leg)
 
-    # PC replica: the pixel's PC load (L = 2, gm/ID 12 at 1 uA) scaled to 0.625 uA, 8 % wider because
-    # the load's drain sits near 2 V against the replica's 0.9 V (set from the tt run, 1.09 uA before)
+    # PC replica: always on at half a PMOS unit, at the load's length; its width is set for 1.0 uA in the
+    # load at tt (the narrow replica and the load's higher drain make the plain ratio about 20 % high).
+    # Its 5 pF holds the line's charge sharing at PC_EN to about 0.4 % and filters the mirror noise.
     replica_current = PC_UNITS * PMOS_UNIT
-    pc_load = nmos.at_gmid(PC_LOAD_LENGTH, 12)
-    result["pc_load"] = (round_width(PC_LOAD_CURRENT / pc_load["id_per_um"], 0.5), PC_LOAD_LENGTH, pc_load["vgs"])
-    result["pc_replica"] = (round_width(PC_LOAD_WIDTH * replica_current / PC_LOAD_CURRENT * 1.08, 0.05), PC_LOAD_LENGTH, None)
+    pc_load = nmos.at_gmid(4.0, 5.5)
+    result["pc_load"] = (PC_LOAD_WIDTH, PC_LOAD_LENGTH, pc_load["vgs"])
+    result["pc_source"] = (round_width(result["pmos_unit"][0] * PC_UNITS, 0.05), 4.0, None)
+    result["pc_replica"] = (0.55, PC_LOAD_LENGTH, PC_LOAD_WIDTH * replica_current / PC_LOAD_CURRENT)
+    result["pc_cap_side"] = cap_side(5e-12)
 
     # comparator gate switch in the mirror sources: wide, so its 2.5 uA drops about 1 mV
     result["comparator_switch"] = (10.0, 0.5, None)

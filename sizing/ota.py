@@ -62,12 +62,18 @@ def main():
     pair = row("input", pmos, 1.0, 16.5, TAIL / 2, 30)
     gm = 16.5 * TAIL / 2
 
-    # nmos bias branch: a half pmos unit into a 1 um diode. It sits at 1.7 V of vds, about 1.3 uA.
+    # nmos bias branch: a half pmos unit into the diode. It sits at 1.7 V of vds, about 1.3 uA.
     row("nbias source", pmos, 2.0, 8, NBIAS, 2)
-    row("nbias diode", nmos, 2.0, 8, NBIAS, 1)
+    row("nbias diode", nmos, 4.0, 5, NBIAS, 0.8)
 
-    # sinks at the diode's density. The 1 um diode is narrow enough to raise the mirror ratio, so 5 um gives about 7.1 uA.
-    row("sink", nmos, 2.0, 8, SINK, 5)
+    # The sinks' thermal and flicker noise reached the input at more than the pair's own, so they run at
+    # gm/id 5 and l=4: a lower gm and four times the gate area of the old gm/id 8, l=2 sink. The diode
+    # rises with them, so the sinks keep about 0.58 V of vds for their 0.31 V vdsat.
+    sink = row("sink", nmos, 4.0, 5, SINK, 4)
+    print(f"sink gm over pair gm {5 * SINK / gm:.2f}")
+
+    # 0.5 pF on VBN and on VBP filters the noise of the bias branches and of IB above about 1 MHz
+    print(f"bias decoupling side {cap_side(0.5e-12)} um for 0.5 pF")
 
     # cascodes at l=2 for gm/gds, the pmos pair in their own wells so that impact-ionisation current stays in the channel
     row("nmos cascode", nmos, 2.0, 12, BRANCH, 4)

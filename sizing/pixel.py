@@ -22,6 +22,7 @@ def gmid_at(device, length, id_per_um):
     return float(np.interp(np.log(id_per_um), np.log(density[useful][order]), ratio[useful][order]))
 
 
+
 def cap_side(farads):
     return round((farads / CAP_DENSITY) ** 0.5 - CAP_GROW, 2)
 
@@ -38,9 +39,10 @@ def sizes():
     width, length = 4.0, 0.9
     result["follower1"] = (width, length, gmid_at(native, length, PC_CURRENT / width))
 
-    # PC load at L = 2 for output resistance, width for gm/ID near 12 at 1 uA
-    width, length = 2.0, 2.0
-    result["pc_load"] = (width, length, gmid_at(nmos, length, PC_CURRENT / width))
+    # PC load: its drain noise reaches C1 in the ratio of its gm to SF1's, so gm/ID 5.5, sized at L = 4 and
+    # built at twice the width and length for less 1/f noise
+    width = round(2 * nmos.width(4.0, 5.5, PC_CURRENT) / 0.2) * 0.2
+    result["pc_load"] = (round(width, 1), 8.0, 5.5)
 
     # S1 at the narrowest allowed width: only the 0.5 um bin keeps overdrive at the bright end
     result["s1"] = (1.0, 0.5, None)

@@ -4,7 +4,7 @@
 * the reset source area and perimeter stand for the whole diffusion, about 3.4 fF on FD with sf1's gate at tt
 xreset VDDA RST FD GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.1218 as=1.5 pd=1.42 ps=5  $ narrowest, for a small reset kick
 xfollower1 VDDA FD sample GND sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/id 26 at 1 uA, keeps s1 on at the bright end
-xpc_load sample PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA at gm/id 12
+xpc_load sample PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 1 uA at gm/id 5.5: low gm, and area against 1/f
 
 * sample and hold
 * s1, s2 and the dummy share one c1 diffusion, so each has half a strip there

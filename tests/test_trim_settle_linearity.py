@@ -11,7 +11,8 @@ def trim_raw(offset_bus=0.002, lsb=0.0005, kept=True, residual_bus=0.0003):
     second = first + (16 if kept else -16) * lsb
     out = lambda bus: 1.0 - 4 * bus
     raw = dict(out_first=out(first), vref_first=1.0, out_second=out(second), vref_second=1.0, bit5=3.3 if kept else 0.0,
-               out_trimmed=out(residual_bus), vref_trimmed=1.0, cal_check=0.0)
+               out_trimmed=out(residual_bus), vref_trimmed=1.0, cal_check=0.0,
+               vref_early=1.0, vref_late=1.0002, vtm_early=0.8005, vtm_late=0.8)
     raw.update({f"trim{k}": 3.3 * ((0b100110 >> k) & 1) for k in range(6)})
     return raw
 
@@ -23,6 +24,12 @@ def test_trim_lsb_offsets_and_code(kept):
     assert result["offset_mv"] == pytest.approx(0.3, rel=1e-6)
     assert result["offset_raw_mv"] == pytest.approx(2.0 - 0.25, rel=1e-6)
     assert result["code"] == 0b100110
+    assert result["ref_drift_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_reference_drift_takes_the_worse_of_either_reference():
+    raw = dict(trim_raw(), vref_early=1.0, vref_late=0.9993, vtm_early=0.8, vtm_late=0.8001)
+    assert trim.figures(raw, 3.3)["ref_drift_mv"] == pytest.approx(0.7, rel=1e-6)
 
 
 def test_trim_offset_is_a_magnitude_and_a_wrong_step_fails():
