@@ -25,6 +25,19 @@ Dark offset from unequal switch charge
    that S2 put on C2, and a dark read came out at +2.3 mV at the bus at tt. S2 and its dummy are 1.4 um wide,
    which brings the dark offset within about 0.6 mV from ss_cold to ff_cold in a pixel run.
 
+Unequal sharing of C1 and C2
+   S2's dummy adds its overlap and junction capacitance to C1 alone, so C1 and C2 shared 0.505 to 0.495 and a
+   bright row read 1.0 to 1.2 % of full scale high. An always-off copy of the dummy on C2 balances them, and the
+   read error is 0.55 % at tt and 0.81 % at ss_cold. What is left is S1's charge, which depends on the signal.
+
+Pixel noise from the PC line
+   The pixel's noise term was 314 uV rms at the bus at tt, about twice what SF1 and its load should give onto
+   100 fF. A third of it was the PC gate line, whose replica and PMOS mirror noise modulated the load current up
+   to C1's bandwidth, and much of the rest the PC load's own drain noise. The PC load is now 1.4/8 um at gm/ID 5.5,
+   and its replica stays on with a 5 pF MIM on its node, which PC_EN only switches onto the line. The term is
+   255 uV at tt. A 150 kohm poly resistor between SF1 and S1 took it to 218 uV, but at 160 um of poly in every
+   pixel it was left out, since the limit is met without it.
+
 C2 sampled with the row deselected
    With RS_N high during the global sample, SF2's gate charge (about 12 fC with this SF2) moved C2 by 120 mV at tt
    when the row was selected for the read. RS_N is now held low until S2 has opened, and C2 moves by 0.24 mV.
@@ -48,8 +61,19 @@ Trim references kicked by the bus at a row start
    legs into a 30/1 um diode, so its common mode recovers in about 0.4 us, and the settling run reads 0.099 % at
    ss_hot.
 
+VREF noise
+   OUT carries 5 VREF(SHS) - 4 VREF(SHR), so VREF noise above about 50 kHz counts 41 times in power, and the
+   reference branch's noise, mirrored twice into the VREF diode's 1/gm, gave 156 uV rms at the bus. Every PMOS
+   mirror output now takes its gate through 190 kohm and 4 pF, and the VREF diode is 14.8/8 um on 7.5 pF, which
+   gives 74 uV. VREF is now 0.91 to 1.01 V over the corners and is within 0.1 mV of its final value 17.5 us after
+   the supply ramp at ss_hot, before the first decision at 25 us.
+
 OTA and CDS network
 -------------------
+
+OTA noise in the reset phase
+   The folding sinks' thermal noise, at 0.68 of the input pair's gm, and bias noise reaching the sinks unfiltered
+   dominated the OTA's own noise. The sinks are 4/4 um at gm/ID 5, and 0.5 pF MIMs decouple VBN and VBP.
 
 Gain at ff_cold of 54 dB
    At 2.25 V of source-drain voltage the PMOS cascodes' impact-ionisation current went to a well on VDDA and
@@ -95,10 +119,22 @@ Hold droop from the simulator's gmin
    The shared C1/C2 node drifted up by 27 mV/ms at tt, which alone gave 0.40 % of full scale in the settling run.
    Every junction on the held nodes carried exactly ngspice's default gmin (1e-12 S) times its reverse voltage,
    about 1.2 pA each, while the kit's own junction leakage is below 1 fA at tt. Every bench now runs with
-   gmin = 1e-15 (the spice options of the sign-off configuration), and the drift is below 0.1 mV/ms. The same
+   a lower gmin (the spice options of the sign-off configuration, see below), and the settling error left by the
+   drift is below 0.01 % of full scale. The same
    setting moved the floating diffusion's DC level in the noise bench, where gmin had pulled FD, held through a
    1 Tohm noiseless resistor, to half its intended level: the noise figure at the intended operating point is
    about 100 uV rms higher than the first estimate.
+
+Operating point lost at gmin = 1e-15
+   With gmin at 1e-15 the operating point of the settle and linearity benches failed at ss_cold, ngspice fell back
+   to a transient start, and the PC replica's 5 pF node began at 0.39 V, so the first frame had no PC current.
+   gmin is 1e-14, where every operating point converges and the junction artefact on held nodes is ten times
+   below the one at the default.
+
+References counted twice in the noise estimate
+   The OTA's noise runs also carried VREF's and the trim ladder's noise, through the OTA's input and the trim
+   plates, which the vref and vt terms count again. Bench capacitors now hold the references quiet in the OTA's
+   runs, which took the ota term from 302 to 171 uV rms at tt.
 
 Negative switch noise in the noise bench
    At ff_cold the bus spectrum went negative above 2 GHz, because the kit gives a fully-on nfet_g5v0d10v5 negative
@@ -129,8 +165,8 @@ Single-thread CPU time of each bench at tt, schematic, from ``signoff sim``:
    * - read (75 us with co-simulation)
      - 47 s
      - 120 s
-   * - trim, one mismatch sample (60 us with co-simulation)
-     - 41 s
+   * - trim, one mismatch sample (60 us with co-simulation; 34 runs took 1208 s)
+     - 36 s
      - 60 s
    * - linearity (70 us)
      - 13 s

@@ -101,18 +101,21 @@ Second review
      - A slow reference still moving at the first decisions makes the search keep wrong bits, and the code is
        wrong for good.
      - serious
-     - VREF and VT* are decoupled, with time constants of 0.36 us (VREF) and about 0.6 us (trim ladder) at the
-       slowest corner. col_cal holds CAL high for four rows (``WAIT_ROWS``) after reset before its first decision,
-       about 20 us, longer than ten time constants after the references' power-up slew. The trim and read benches
-       start from the supply ramp and release reset at the end of the ramp, the earliest permitted time.
-     - offset_trimmed (trim bench); read_typical.
+     - VREF and VT* are decoupled. col_cal holds CAL high for four rows (``WAIT_ROWS``) after reset before its
+       first decision, so the first decision comes at 25 us. VREF is within 0.1 mV of its final value 17.5 us
+       after the supply ramp at ss_hot, and the trim ladder's time constant is about 0.4 us. The trim and read
+       benches start from the supply ramp and release reset at the end of the ramp, the earliest permitted time,
+       and the trim bench prints how far VREF and VTM still move between the first decision and the checked row
+       (``trim.ref_drift_mv``, 0.03 to 0.06 mV over the corners).
+     - offset_trimmed (30 samples at tt) and the project's row trim_corners (every corner); read_typical.
    * - R2
      - C2 sampled with the row deselected takes SF2's gate charge when the row is selected, a dark read of about
        27 mV at the bus.
      - serious
      - RS_N is held low in the global sample until S2 has opened, so C2 is sampled with SF2 biased as in the
        read. A pixel run showed C2 move by 120 mV at tt with the old timing and 0.24 mV with the new one.
-     - read.dark_offset_mv at every corner; every bench's global sample holds RS_N low until 2.1 us.
+     - The project's row dark_read (``read.error_dark_pct`` at every corner) and ``read.dark_offset_mv``; every
+       bench's global sample holds RS_N low until 2.1 us.
    * - R3
      - A settling reference taken from the same row held longer carries any error frozen at SHR, so the settling
        row cannot see it.

@@ -53,6 +53,9 @@ def sizes():
     result["s2"] = (round(1.0 * S1_KICK_RATIO, 2), 0.5, None)
     result["s2_dummy"] = result["s2"]
 
+    # an always-off copy of the dummy on C2 balances the dummy's overlap and junction on C1
+    result["c2_balance"] = result["s2"]
+
     # SF2: 10 uA at gm/ID near 9 keeps its gate, and the charge it moves on C2, small
     width, length = 2.0, 1.0
     result["follower2"] = (width, length, gmid_at(native, length, BUS_CURRENT / width))

@@ -14,6 +14,8 @@ xs2 c1 S2_N c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.406 p
 xs2_dummy c1 S2 c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58  $ returns s2's charge to c1
 xc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF
 xc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* an always-off copy of s2's dummy on c2 balances the dummy's overlap and junction on c1, so the two share equally
+xc2_balance c2 VDDA c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58
 
 * row readout
 xrow_select row RS_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ few mV at 10 uA

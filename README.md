@@ -22,21 +22,30 @@ SPICE on the kit's devices, sized from gm/ID tables generated in ngspice.
 
 ## Results
 
-Figures of the first transistor-level cut, schematic (no layout is extracted yet), each from the named run of
-`signoff sim signoff/column.toml BENCH --corner CORNER`. The specification's limit is beside each.
+Figures of the first transistor-level cut, on schematics with estimated junctions (no layout is extracted yet).
+Each comes from `signoff sim signoff/column.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` on this revision,
+the trim bench from its 30 fixed-seed mismatch samples at tt. The worst corner is named.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Read error, dark and bright rows after the power-up trim | see table below | 2 % of FS | read, every corner |
-| Supply current over a row | 34.3 uA | 60 uA | read, tt |
-| Residual offset after trim, worst of 30 samples | see table below | 2.5 mV at the bus | trim, tt, 30 samples |
-| Linearity, deviation from a straight line over 0 to 0.6 V of FD swing | 0.063 % of FS | 2 % | linearity, tt |
-| Settling at SHS against the run with both phases 20 us longer | 0.40 % of FS | 0.2 % | settle, tt |
-| Read noise at the bus, estimate | 396 uV rms | 450 uV | noise, worst of tt, ss_hot, ff_cold |
-| OTA phase margin, amplify and reset | 89.4 and 79.2 degrees, worst corner | 60 degrees | ota_loop, every corner |
-| Comparator auto-zero loop phase margin | 89.4 degrees, worst corner | 60 degrees | cmp_loop, every corner |
+| Read error after the power-up trim, worst of a dark and a bright row | 0.81 % of FS (ss_cold); 0.55 % at tt | 2 % | read |
+| Dark read error alone | 0.45 % of FS (ff_cold) | 2 % (own row) | read |
+| Supply current over a row | 35.9 uA at tt | 60 uA | read |
+| Residual offset after trim, worst of 30 samples at tt | 0.83 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
+| Offset before trim, sigma of 30 samples | 0.94 mV at the bus | reported | trim |
+| Residual offset after trim without mismatch | 0.56 mV at the bus (tt) | 2.5 mV (own row) | trim |
+| Trim LSB at the bus | 0.37 (ff_cold) to 0.66 mV (ss_hot) | | trim |
+| Deviation from a straight line over 0 to 0.6 V of FD swing | 0.18 % of FS (ss_cold) | 2 % | linearity |
+| Settling at SHS against the run with both phases 20 us longer | 0.066 % of FS (ss_hot) | 0.2 % | settle |
+| Read noise at the bus, estimate from .noise and kT/C | 371 uV rms (ss_hot) | 450 uV, stretch 350 uV | noise |
+| OTA phase margin, amplify and reset phases | 89.6 and 78.2 degrees (ff_cold) | 60 degrees | ota_loop |
+| Comparator auto-zero loop phase margin | 89.4 degrees (ff_cold) | 60 degrees | cmp_loop |
 
-The last full run of `signoff run` and what it left open are in the sign-off section below.
+The noise stretch of 350 uV is missed at tt and ss_hot. The model, the logic's bench, reset test and flow, and the
+drawn CDS stage are not built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with
+VREF, the bus, and the trim code that col_cal sets from 25 us to 55 us):
+
+![row read at tt](doc/read_tt.png)
 
 ## Use
 
