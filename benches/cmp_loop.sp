@@ -24,7 +24,7 @@ xbias vdda 0 vbn vbnc pc_en pc ib_ota en ib_cmp vref vtl vtm vth bias
 rcol col vdda 1k
 rota ib_ota vdda 1k
 
-* The auto-zero feedback switch drives FB (x) and the preamp gate INN (y) is its only load; the comparator joins them.
+* the auto-zero feedback switch drives FB (x) and the preamp gate INN (y) is its only load; the comparator joins them.
 xpreamp vdda 0 vref vref ib_cmp en az second fb inn cmp_preamp
 vprobe_az fb inn dc 0 ac 1
 iprobe_az 0 fb dc 0 ac 0

@@ -32,10 +32,10 @@ rc2 xcol.xpix.c2 c2_level 1e12 noisy=0
 vc2l c2_level 0 {vc2}
 rinn xcol.inn out 1e12 noisy=0
 
-* The kit's fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise, so the reset switch is held open and,
+* the kit's fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise, so the reset switch is held open and,
 * where the OTA must be in unity feedback, rinn stands for its on-resistance (5 kohm) without noise; kT/C is added instead.
 
-* The references' noise reaches OUT through the OTA's input and the trim plates too, and the vref and vt terms
+* the references' noise reaches OUT through the OTA's input and the trim plates too, and the vref and vt terms
 * count it with its own CDS weights, so these bench capacitors hold the references quiet in the OTA's runs.
 cquiet_vref vref 0 1e-18
 cquiet_vth xcol.vth 0 1e-18

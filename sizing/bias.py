@@ -82,7 +82,7 @@ def sizes():
     result["vref_tau_ns"] = 7.5e-12 / (11 * vref_current) * 1e9
 
     # mirror gate filter: the reference branch's noise is mirrored with a gain of two into VREF, so the
-    # PMOS outputs take their gate through 190 kohm and 4 pF (0.76 us). The cap is small because the
+    # PMOS outputs take their gate through 190 kohm and 4 pF (0.76 us); the cap is small because the
     # 1.25 uA reference must slew it at power-up.
     result["gate_filter"] = (0.35, resistor_length(190e3, 0.35), 190e3)
     result["gate_cap_side"] = cap_side(4e-12)
@@ -97,7 +97,7 @@ def sizes():
 
     # PC replica: always on at half a PMOS unit, at the load's length; its width is set for 1.0 uA in the
     # load at tt (the narrow replica and the load's higher drain make the plain ratio about 20 % high).
-    # Its 5 pF holds the line's charge sharing at PC_EN to about 0.4 % and filters the mirror noise.
+    # its 5 pF holds the line's charge sharing at PC_EN to about 0.4 % and filters the mirror noise.
     replica_current = PC_UNITS * PMOS_UNIT
     pc_load = nmos.at_gmid(4.0, 5.5)
     result["pc_load"] = (PC_LOAD_WIDTH, PC_LOAD_LENGTH, pc_load["vgs"])

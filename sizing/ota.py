@@ -66,7 +66,7 @@ def main():
     row("nbias source", pmos, 2.0, 8, NBIAS, 2)
     row("nbias diode", nmos, 4.0, 5, NBIAS, 0.8)
 
-    # The sinks' thermal and flicker noise reached the input at more than the pair's own, so they run at
+    # the sinks' thermal and flicker noise reached the input at more than the pair's own, so they run at
     # gm/id 5 and l=4: a lower gm and four times the gate area of the old gm/id 8, l=2 sink. The diode
     # rises with them, so the sinks keep about 0.58 V of vds for their 0.31 V vdsat.
     sink = row("sink", nmos, 4.0, 5, SINK, 4)

@@ -41,9 +41,9 @@ xm_enable_p EN_N EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xm_enable_n EN_N EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
 
 * switch phases
-* The switches see the edges of the long inverters below, not those of AZ, so that their charge
+* the switches see the edges of the long inverters below, not those of AZ, so that their charge
 * injection does not depend on the driver of AZ.
-* The plate stays on INP for about 300 ns after AZ rises, so that the jump of a saturated preamp
+* the plate stays on INP for about 300 ns after AZ rises, so that the jump of a saturated preamp
 * onto INN is absorbed by INP and not by INREF. When AZ falls the feedback opens first, then the
 * plate leaves INREF, and only then does it return to INP.
 xm_az_p AZ_N AZ VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, sets the switch edges

@@ -33,7 +33,7 @@ xmn4 OUT VBNC F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmp5 S5 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.1 uA at gm/id 8
 xmp6 S6 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.1 uA at gm/id 8
 
-* The cascode wells are tied to their sources. With the well on VDDA, impact ionisation at 2.3 V of vsd
+* the cascode wells are tied to their sources. With the well on VDDA, impact ionisation at 2.3 V of vsd
 * (ff, 3.6 V, OUT at VREF) bypassed the cascode and cut the gain to 54 dB.
 xmp7 D1 IB S5 S5 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.1 uA at gm/id 12
 xmp8 OUT IB S6 S6 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.1 uA at gm/id 12
