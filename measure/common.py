@@ -5,6 +5,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s.*)?$")
 
@@ -39,6 +41,21 @@ def log_values(names, log="run.log"):
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     return values(path.read_text(errors="replace"), names)
+
+
+def table(path, columns, least_rows, what):
+    """The numbers of a wrdata file with vector names: one header line, then rows of this many columns."""
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != columns or len(data) < least_rows or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} is not {what}")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the frequencies do not rise")
+    return data
 
 
 def emit(name, value):

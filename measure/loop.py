@@ -9,19 +9,12 @@ import sys
 
 import numpy as np
 
-from .common import MeasureError, emit, folder
+from .common import MeasureError, emit, folder, table
 
 
 def read(path):
     """Frequency, v(x) and i(vprobe) as complex arrays from a wrdata file with vector names."""
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 5 or len(data) < 3 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} is not frequency, v(x) and i(vprobe) as complex pairs")
+    data = table(path, 5, 3, "frequency, v(x) and i(vprobe) as complex pairs")
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from .common import MeasureError, emit, folder
+from .common import MeasureError, emit, folder, table
 
 BOLTZMANN = 1.380649e-23
 C1 = C2 = 100e-15
@@ -27,16 +27,7 @@ SPECTRA = ("pixel", "bus", "reset", "amplify", "vref", "vtm")
 
 def read_spectrum(path):
     """Frequency and output noise density (V/sqrt(Hz)) from a wrdata file of onoise_spectrum."""
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} is not frequency and onoise_spectrum")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the frequencies do not rise")
+    data = table(path, 2, 10, "frequency and onoise_spectrum")
     if np.any(data[:, 1] < 0):
         raise MeasureError(f"{path}: negative noise density")
     return data[:, 0], data[:, 1]

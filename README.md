@@ -23,16 +23,17 @@ SPICE on the kit's devices, sized from gm/ID tables generated in ngspice.
 ## Results
 
 Figures of the first transistor-level cut, on schematics with estimated junctions (no layout is extracted yet).
-Each comes from `signoff sim signoff/column.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` on this revision,
-the trim bench from its 30 fixed-seed mismatch samples at tt. The worst corner is named.
+Each comes from the whole `signoff run signoff/column.toml` of this revision, which ran every bench at tt,
+ss_hot, ss_cold and ff_cold, and the trim bench also over 30 fixed-seed mismatch samples at tt. The worst corner
+is named.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
 | Read error after the power-up trim, worst of a dark and a bright row | 0.81 % of FS (ss_cold); 0.55 % at tt | 2 % | read |
 | Dark read error alone | 0.45 % of FS (ff_cold) | 2 % (own row) | read |
 | Supply current over a row | 35.9 uA at tt | 60 uA | read |
-| Residual offset after trim, worst of 30 samples at tt | 0.83 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
-| Offset before trim, sigma of 30 samples | 0.94 mV at the bus | reported | trim |
+| Residual offset after trim, worst of 30 samples at tt | 0.80 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
+| Offset before trim, sigma of 30 samples | 0.98 mV at the bus | reported | trim |
 | Residual offset after trim without mismatch | 0.56 mV at the bus (tt) | 2.5 mV (own row) | trim |
 | Trim LSB at the bus | 0.37 (ff_cold) to 0.66 mV (ss_hot) | | trim |
 | Deviation from a straight line over 0 to 0.6 V of FD swing | 0.18 % of FS (ss_cold) | 2 % | linearity |
