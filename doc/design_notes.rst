@@ -154,7 +154,8 @@ Calibration starting a row late
 CPU time
 --------
 
-Single-thread CPU time of each bench at tt, schematic, from ``signoff sim``:
+Single-thread CPU time of each bench at tt, schematic, from ``signoff sim`` on the final netlists (the trim
+sample from the whole sign-off run's 34 trim runs). The whole sign-off run's spec check took 215 s on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +164,7 @@ Single-thread CPU time of each bench at tt, schematic, from ``signoff sim``:
      - CPU time
      - Budget
    * - read (75 us with co-simulation)
-     - 47 s
+     - 41 s
      - 120 s
    * - trim, one mismatch sample (60 us with co-simulation; 34 runs took 1208 s)
      - 36 s
@@ -172,7 +173,7 @@ Single-thread CPU time of each bench at tt, schematic, from ``signoff sim``:
      - 13 s
      - 180 s
    * - settle (10 us and 50 us)
-     - 8 s
+     - 7.8 s
      -
    * - noise (six .noise runs)
      - 4 s

@@ -9,14 +9,14 @@ runs on 5 V devices from 3.0 to 3.6 V and the logic on 1.8 V, from -20 to 85 C. 
 SPICE on the kit's devices, sized from gm/ID tables generated in ngspice.
 
 ```
-            pixel (one per row)                                column (one per column)
-  VDDA ─ RST        VDDA ─ RS (PMOS, drain side)
-          │                 │
-  FD ─────┴─ SF1 ─┬─ S1 ─┬─ S2 ─┬─ SF2 ─┬──── COL (4 pF) ──┬─ Cin ─┬─[ OTA ]─┬── OUT ── next stage (1 pF)
-  (charge from    PC    C1    C2 │       │                  │       ├── Cf ───┤
-   the bench)          dummy     │   col_load (10 uA)  ─────┘       ├─ reset ─┘
-                                                                    └─ trim array (6 bit + half LSB) ← VTL VTM VTH
-  bias: VREF, VTL VTM VTH, OTA and comparator currents, PC line
+  pixel (one per row)                                              column (one per column)
+
+  VDDA ─ RST ─┐                       VDDA ─ RS (PMOS, drain side)
+              FD ─ SF1 ─┬─ S1 ─ C1 ─ S2 ─ C2 ─ SF2 ─┬─ COL (4 pF) ─ Cin ─┬─[ OTA ]─┬─ OUT ─ next stage (1 pF)
+  bench charge┘         PC        S2's dummy        col_load (10 uA)     ├── Cf ───┤
+                                                                        ├─ reset ─┘
+                                                                        └─ trim array (6 bit + half LSB) ← VTL VTM VTH
+  bias: VREF, VTL VTM VTH, the OTA and comparator currents, the PC line
   comparator (OUT against VREF, powered in calibration only) ─ lvl_down ─► col_cal (1.8 V) ─ lvl_up ─► trim, phases
 ```
 
