@@ -155,7 +155,7 @@ CPU time
 --------
 
 Single-thread CPU time of each bench at tt, schematic, from ``signoff sim`` on the final netlists (the trim
-sample from the whole sign-off run's 34 trim runs). The whole sign-off run's spec check took 215 s on 8 cores.
+sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sign-off run's spec check took 215 s on 8 cores.
 
 .. list-table::
    :header-rows: 1
