@@ -44,7 +44,7 @@ xvtm_cap VTM GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 xvtl_cap VTL GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
 
 * pc line
-* the replica stays on and its node is decoupled, so the pc load sees no mirror noise above about 50 khz and the line only shares charge with it at PC_EN
+* the replica stays on and its node is decoupled, so the pc load sees no mirror noise above about 50 kHz and the line only shares charge with it at PC_EN
 xpc_source pc_bias mirror_gate VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.15 l=4 ad=0.3335 as=0.3335 pd=2.88 ps=2.88  $ half unit, 0.31 uA
 xpc_replica pc_bias pc_bias GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.55 l=8 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ pc load at 0.31 uA, width set for 1.0 uA at tt
 xpc_cap pc_bias GND sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9  $ 5 pF, so the line takes about 0.4 % of its charge when PC_EN rises

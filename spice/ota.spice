@@ -2,7 +2,7 @@
 
 * reference branch from IB
 xmpr VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.5 uA unit at gm/id 8, l=2 for matching
-xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pf, filters ib and diode noise off the tail and nbias branch
+xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pF, filters ib and diode noise off the tail and nbias branch
 xrbp VBP IB GND sky130_fd_pr__res_high_po w=0.35 l=171  $ 160 kohm, IB sits 0.4 V under VBP and sets the mirror's vds
 
 * tail
@@ -17,9 +17,9 @@ xmp2 F2 INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.
 
 * sink and cascode bias
 xmpn VBNC VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1.3 uA at its 1.7 V of vds
-xrbn VBNC VBN GND sky130_fd_pr__res_high_po w=0.35 l=400  $ 373 kohm, 0.5 V of lift gives the sinks 0.47 V of vds
+xrbn VBNC VBN GND sky130_fd_pr__res_high_po w=0.35 l=400  $ 373 kohm, 0.5 V of lift gives the sinks 0.58 V of vds
 xmnd VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ gm/id 5, one fifth of a sink
-xcbn VBN GND sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pf, filters bias noise off the sinks above 1 mhz
+xcbn VBN GND sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pF, filters bias noise off the sinks above 1 MHz
 
 * folding sinks
 xmn1 F1 VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 7.1 uA at gm/id 5, low gm and l=4 for noise
