@@ -2,7 +2,7 @@
 
 .include ../spice/column.spice
 
-.param tlong=0 qfull=1.9f rclk=1k
+.param tlong=0 qfull=2.15f rclk=1k
 
 * supplies, settled
 vvdda vdda 0 {vdd}

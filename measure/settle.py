@@ -15,8 +15,8 @@ RAW = ["out_row", "vref_row", "out_long", "vref_long", "fd_rst", "fd_sig"]
 
 def figures(raw):
     swing = raw["fd_rst"] - raw["fd_sig"]
-    if swing < 0.3:
-        raise MeasureError(f"the FD swing is {swing:.3g} V, not a full-scale signal")
+    if swing < 0.95 * FULL_SWING:
+        raise MeasureError(f"the FD swing is {swing:.3g} V, short of a full-scale signal ({FULL_SWING} V)")
     settled = raw["out_long"] - raw["vref_long"]
     if abs(settled) < 0.1:
         raise MeasureError(f"the settled output is {settled * 1e3:.3g} mV from VREF, not a full-scale read")

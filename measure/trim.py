@@ -2,8 +2,9 @@
 
 The first decision row runs with code 32 and the half-LSB unit, within one LSB of no trim, so its output
 gives the untrimmed offset. The second decision row differs from it by 16 codes (bit 4 set, bit 5 kept or
-cleared), which gives the LSB. The deselected row after calibration, with CAL low, gives the trimmed offset. A reference still settling at the
-first decision shows as a drift of VREF or VTM between that decision's SHR and the checked row's.
+cleared), which gives the LSB. The deselected row after calibration, with CAL low, gives the trimmed offset.
+A reference still settling at the first decision shows as a drift of VREF or VTM between that decision's SHR
+and the checked row's.
 """
 
 import os

@@ -53,6 +53,11 @@ def test_settle_error_against_the_lengthened_run():
     assert settle.figures(other)["error_pct"] == pytest.approx(0.2, rel=1e-6)
 
 
+def test_settle_refuses_a_signal_short_of_full_scale():
+    with pytest.raises(MeasureError):
+        settle.figures(dict(out_row=1.8, vref_row=1.0, out_long=1.8, vref_long=1.0, fd_rst=2.9, fd_sig=2.4))
+
+
 def test_settle_refuses_a_small_signal():
     with pytest.raises(MeasureError):
         settle.figures(dict(out_row=1.05, vref_row=1.0, out_long=1.05, vref_long=1.0, fd_rst=2.9, fd_sig=2.85))
