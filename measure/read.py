@@ -1,6 +1,7 @@
 """Figures of the read bench: the row's error against the ideal chain, supply current, dark offset, trim code.
 
 (OUT - VREF) should equal Gcol x C1/(C1+C2) x Gsf2 x Gsf1 x (Vsignal - Vreset) with Gcol = -Cin/Cf = -4.
+The supply current is the column's own and its share of array_bias.
 The follower gains come from the same run: Gsf1 from SF1's output against FD while both track, Gsf2 from
 the bus against SF2's gate between SHR and SHS. Full scale is the ideal output for 0.6 V of FD swing.
 """
@@ -13,9 +14,10 @@ from .common import MeasureError, emit, log_values
 GCOL = -4.0
 SHARE = 0.5
 FULL_SWING = 0.6
+COLUMNS = 1024
 
 RAW = ["fd_rst_b", "fd_sig_b", "sf1_rst_b", "sf1_sig_b", "fd_rst_d", "fd_sig_d", "g2_shr_b", "g2_shs_b",
-       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "cal_read",
+       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "idda_bias", "cal_read",
        *[f"trim{k}" for k in range(6)]]
 
 
@@ -50,7 +52,8 @@ def figures(raw, vdd):
         "fs_v": full_scale,
         "bright_swing_v": raw["fd_rst_b"] - raw["fd_sig_b"],
         "dark_offset_mv": dark / GCOL * 1e3,
-        "idd_row_ua": abs(raw["idda_row"]) * 1e6,
+        # the column's own supply and its share of array_bias
+        "idd_row_ua": (abs(raw["idda_row"]) + abs(raw["idda_bias"]) / COLUMNS) * 1e6,
         "trim_code": sum(1 << k for k in range(6) if raw[f"trim{k}"] > vdd / 2),
     }
 

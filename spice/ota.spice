@@ -1,41 +1,41 @@
-.subckt ota VDDA GND INP INN OUT IB
+.subckt ota VDDA GND INP INN OUT IB copies=1
 
 * reference branch from IB
-xmpr VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.5 uA unit at gm/id 8, l=2 for matching
-xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pF, filters ib and diode noise off the tail and nbias branch
-xrbp VBP IB GND sky130_fd_pr__res_high_po w=0.35 l=171  $ 160 kohm, IB sits 0.4 V under VBP and sets the mirror's vds
+xmpr VBP VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}  $ 2.5 uA unit at gm/id 8, l=2 for matching
+xcbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m={copies} mult={copies}  $ 0.5 pF, filters ib and diode noise off the tail and nbias branch
+xrbp VBP IB GND sky130_fd_pr__res_high_po w=0.35 l=171 m={copies} mult={copies}  $ 160 kohm, IB sits 0.4 V under VBP and sets the mirror's vds
 
 * tail
-xmt1 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ four units, 10 uA
-xmt2 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmt3 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmt4 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmt1 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}  $ four units, 10 uA
+xmt2 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}
+xmt3 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}
+xmt4 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}
 
 * input pair, wells on the tail
-xmp1 F1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 5 uA at gm/id 16.5, 83 uS
-xmp2 F2 INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 5 uA at gm/id 16.5, 83 uS
+xmp1 F1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m={copies} mult={copies}  $ 5 uA at gm/id 16.5, 83 uS
+xmp2 F2 INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m={copies} mult={copies}  $ 5 uA at gm/id 16.5, 83 uS
 
 * sink and cascode bias
-xmpn VBNC VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1.3 uA at its 1.7 V of vds
-xrbn VBNC VBN GND sky130_fd_pr__res_high_po w=0.35 l=400  $ 373 kohm, 0.5 V of lift gives the sinks 0.58 V of vds
-xmnd VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ gm/id 5, one fifth of a sink
-xcbn VBN GND sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7  $ 0.5 pF, filters bias noise off the sinks above 1 MHz
+xmpn VBNC VBP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}  $ about 1.3 uA at its 1.7 V of vds
+xrbn VBNC VBN GND sky130_fd_pr__res_high_po w=0.35 l=400 m={copies} mult={copies}  $ 373 kohm, 0.5 V of lift gives the sinks 0.58 V of vds
+xmnd VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.232 as=0.232 pd=2.18 ps=2.18 m={copies} mult={copies}  $ gm/id 5, one fifth of a sink
+xcbn VBN GND sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m={copies} mult={copies}  $ 0.5 pF, filters bias noise off the sinks above 1 MHz
 
 * folding sinks
-xmn1 F1 VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 7.1 uA at gm/id 5, low gm and l=4 for noise
-xmn2 F2 VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 7.1 uA at gm/id 5, low gm and l=4 for noise
+xmn1 F1 VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ 7.1 uA at gm/id 5, low gm and l=4 for noise
+xmn2 F2 VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ 7.1 uA at gm/id 5, low gm and l=4 for noise
 
 * nmos cascodes
-xmn3 D1 VBNC F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.1 uA at gm/id 12, l=2 for gm/gds
-xmn4 OUT VBNC F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.1 uA at gm/id 12, l=2 for gm/gds
+xmn3 D1 VBNC F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ 2.1 uA at gm/id 12, l=2 for gm/gds
+xmn4 OUT VBNC F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ 2.1 uA at gm/id 12, l=2 for gm/gds
 
 * low-voltage cascode mirror
-xmp5 S5 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.1 uA at gm/id 8
-xmp6 S6 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 2.1 uA at gm/id 8
+xmp5 S5 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}  $ 2.1 uA at gm/id 8
+xmp6 S6 D1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m={copies} mult={copies}  $ 2.1 uA at gm/id 8
 
 * the cascode wells are tied to their sources. With the well on VDDA, impact ionisation at 2.3 V of vsd
 * (ff, 3.6 V, OUT at VREF) bypassed the cascode and cut the gain to 54 dB.
-xmp7 D1 IB S5 S5 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.1 uA at gm/id 12
-xmp8 OUT IB S6 S6 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2.1 uA at gm/id 12
+xmp7 D1 IB S5 S5 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={copies} mult={copies}  $ 2.1 uA at gm/id 12
+xmp8 OUT IB S6 S6 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={copies} mult={copies}  $ 2.1 uA at gm/id 12
 
 .ends ota

@@ -1,24 +1,24 @@
-.subckt pixel VDDA GND FD RST S1_N S2_N S2 PC RS_N COL
+.subckt pixel VDDA GND FD RST S1_N S2_N S2 PC RS_N COL copies=1
 
 * floating diffusion
 * the reset source area and perimeter stand for the whole diffusion, about 3.4 fF on FD with sf1's gate at tt
-xreset VDDA RST FD GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.1218 as=1.5 pd=1.42 ps=5  $ narrowest, for a small reset kick
-xfollower1 VDDA FD sample GND sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/id 26 at 1 uA, keeps s1 on at the bright end
-xpc_load sample PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ 1 uA at gm/id 5.5: low gm, and area against 1/f
+xreset VDDA RST FD GND sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.1218 as=1.5 pd=1.42 ps=5 m={copies} mult={copies}  $ narrowest, for a small reset kick
+xfollower1 VDDA FD sample GND sky130_fd_pr__nfet_05v0_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ gm/id 26 at 1 uA, keeps s1 on at the bright end
+xpc_load sample PC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38 m={copies} mult={copies}  $ 1 uA at gm/id 5.5: low gm, and area against 1/f
 
 * sample and hold
 * s1, s2 and the dummy share one c1 diffusion, so each has half a strip there
-xs1 sample S1_N c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=0.58  $ only the 0.5 um bin keeps overdrive at ss_cold
+xs1 sample S1_N c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=0.58 m={copies} mult={copies}  $ only the 0.5 um bin keeps overdrive at ss_cold
 * s2 is wider than s1 because s1 opens into a follower that cannot sink, so more of its charge lands on c1
-xs2 c1 S2_N c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.406 pd=0.58 ps=3.38  $ c2's kick matches s1's on c1
-xs2_dummy c1 S2 c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58  $ returns s2's charge to c1
-xc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF
-xc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xs2 c1 S2_N c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.406 pd=0.58 ps=3.38 m={copies} mult={copies}  $ c2's kick matches s1's on c1
+xs2_dummy c1 S2 c1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58 m={copies} mult={copies}  $ returns s2's charge to c1
+xc1 c1 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}  $ 100 fF
+xc2 c2 GND sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}
 * an always-off copy of s2's dummy on c2 balances the dummy's overlap and junction on c1, so the two share equally
-xc2_balance c2 VDDA c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58
+xc2_balance c2 VDDA c2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.203 as=0.203 pd=0.58 ps=0.58 m={copies} mult={copies}
 
 * row readout
-xrow_select row RS_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ few mV at 10 uA
-xfollower2 row c2 COL GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA at gm/id 9, small gate charge on c2
+xrow_select row RS_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}  $ few mV at 10 uA
+xfollower2 row c2 COL GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}  $ 10 uA at gm/id 9, small gate charge on c2
 
 .ends pixel

@@ -12,7 +12,7 @@ def chain(swing_bright=0.5, gsf1=0.85, gsf2=0.9, offset=0.0, dark_offset=0.0):
     raw.update(g2_shr_b=2.4, g2_shs_b=2.4 - 0.5 * gsf1 * swing_bright)
     raw.update(col_shr_b=2.0, col_shs_b=2.0 - gsf2 * 0.5 * gsf1 * swing_bright)
     raw.update(vref_shs_b=1.0, out_shs_b=1.0 + 4 * 0.5 * gsf2 * gsf1 * swing_bright + offset)
-    raw.update(vref_shs_d=1.0, out_shs_d=1.0 + dark_offset, idda_row=-40e-6, cal_read=0.0)
+    raw.update(vref_shs_d=1.0, out_shs_d=1.0 + dark_offset, idda_row=-40e-6, idda_bias=-2.048e-3, cal_read=0.0)
     raw.update(trim0=3.3, trim1=0.0, trim2=3.3, trim3=0.0, trim4=0.0, trim5=3.3)
     return raw
 
@@ -22,7 +22,7 @@ def test_exact_chain_reads_no_error_and_its_code():
     assert result["error_pct"] == pytest.approx(0, abs=1e-9)
     assert result["fs_v"] == pytest.approx(4 * 0.5 * 0.9 * 0.85 * 0.6)
     assert result["gsf1"] == pytest.approx(0.85)
-    assert result["idd_row_ua"] == pytest.approx(40)
+    assert result["idd_row_ua"] == pytest.approx(42)
     assert result["trim_code"] == 0b100101
 
 
