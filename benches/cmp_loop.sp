@@ -1,14 +1,14 @@
 * cmp_loop: loop gain of the comparator preamplifier in auto-zero, by Tian's method
 
-.include ../spice/col_load.spice
-.include ../spice/bias.spice
-.include ../spice/cmp_preamp.spice
+.include ../spice/column.spice
+.include ../spice/array_bias.spice
 
-.param rclk=1k
+.param rclk=1k columns=1023
 
 * supplies and bias current
 vvdda vdda 0 {vdd}
 vbsup bsup 0 {vdd + 1}
+vvddd vddd 0 {vddd}
 ibias bsup ibias 10u
 
 * static clocks: comparator enabled and in auto-zero
@@ -16,12 +16,18 @@ vhigh high_s 0 {vdd}
 ren high_s en {rclk}
 raz high_s az {rclk}
 rpc_en high_s pc_en {rclk}
+vlow low_s 0 0
+
+* the other columns in calibration too: rows deselected, column stage in reset, comparators auto-zeroing
+xrest vdda vddd 0 vbn vbnc vref vtl vtm vth fd_rest high_s low_s high_s low_s low_s high_s pc_rest col_rest high_s low_s
++ low_s low_s low_s low_s low_s vddd vddd vddd low_s cmp_rest out_rest column copies={columns}
+xrest_bus col_rest 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xrest_next out_rest 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
 
 * bias and references
-xload vdda 0 ibias col vbn vbnc col_load
-xbias vdda 0 vbn vbnc pc_en pc ib_ota en ib_cmp vref vtl vtm vth bias
-* the bus and the ota current are returned to VDDA, since no pixel or ota sits on them here
-rcol col vdda 1k
+xarray_bias vdda 0 ibias vbn vbnc vref vtl vtm vth array_bias
+xbias vdda 0 vbn vbnc pc_en pc ib_ota en ib_cmp column_bias
+* the ota current is returned to VDDA, since no ota sits on it here
 rota ib_ota vdda 1k
 
 * the auto-zero feedback switch drives FB (x) and the preamp gate INN (y) is its only load; the comparator joins them.

@@ -1,16 +1,18 @@
 * linearity: seven frames over 0 to 0.6 V of floating-diffusion swing, one global sample and one row read each
 
-.include ../spice/column.spice
+.include array.spice
 
-.param qstep=0.36f rclk=1k
+.param qstep=0.36f rows=1023 columns=1023 rclk=1k
 
 * supplies, settled
 vvdda vdda 0 {vdd}
+vvdda_bias vdda_bias 0 {vdd}
+vvdda_rest vdda_rest 0 {vdd}
 vvddd vddd 0 {vddd}
 vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin 10u
 
-* frame of 10 us: global sample, then the row read from 5 us
+* frame of 10 us: global sample, then the row read from 5 us; the column stage held in reset through the global sample
 vrst rst_s 0 pulse({vdd} 0 1u 10n 10n 3.19u 10u)
 rrst rst_s rst {rclk}
 vpc pc_s 0 pulse(0 {vdd} 0 10n 10n 4.09u 10u)
@@ -21,19 +23,33 @@ vs2n s2n_s 0 pulse(0 {vdd} 2u 10n 10n 4.79u 10u)
 rs2n s2n_s s2_n {rclk}
 vs2 s2_s 0 pulse({vdd} 0 2u 10n 10n 4.79u 10u)
 rs2 s2_s s2 {rclk}
-vrs rs_s 0 pwl(0 {vdd} 10n 0 2.1u 0 2.11u {vdd} 5u {vdd} 5.01u 0 9.9u 0 9.91u {vdd} 10u {vdd} r=0)
+vrs rs_s 0 pwl(0 {vdd} 10n 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 9.9u 0 9.91u {vdd} 10u {vdd} r=0)
 rrs rs_s rs_n {rclk}
-vphr phr_s 0 pulse(0 {vdd} 0 10n 10n 1.69u 5u)
+
+* the other rows: the global sample only
+vrows_s2n rows_s2n_s 0 pulse({vdd} 0 0 10n 10n 1.99u 10u)
+rrows_s2n rows_s2n_s rows_s2_n {rclk}
+vrows_s2 rows_s2_s 0 pulse(0 {vdd} 0 10n 10n 1.99u 10u)
+rrows_s2 rows_s2_s rows_s2 {rclk}
+vrows_rs rows_rs_s 0 pulse({vdd} 0 0 10n 10n 4.19u 10u)
+rrows_rs rows_rs_s rows_rs_n {rclk}
+vphr phr_s 0 pulse(0 {vdd} 0 10n 10n 6.68u 10u)
 rphr phr_s ph_rst {rclk}
-vpha pha_s 0 pulse(0 {vdd} 1.8u 10n 10n 3.09u 5u)
+vpha pha_s 0 pulse(0 {vdd} 6.8u 10n 10n 3.09u 10u)
 rpha pha_s ph_amp {rclk}
 
-* photodiode transfer, one step more charge each frame
+* photodiode transfer, one step more charge each frame, the same image in every pixel
 ipd fd 0 pwl(0 0 2.2u 0 2.21u {0*qstep/1u} 3.2u {0*qstep/1u} 3.21u 0 12.2u 0 12.21u {1*qstep/1u} 13.2u {1*qstep/1u} 13.21u 0
 + 22.2u 0 22.21u {2*qstep/1u} 23.2u {2*qstep/1u} 23.21u 0 32.2u 0 32.21u {3*qstep/1u} 33.2u {3*qstep/1u} 33.21u 0 42.2u 0 42.21u {4*qstep/1u}
 + 43.2u {4*qstep/1u} 43.21u 0 52.2u 0 52.21u {5*qstep/1u} 53.2u {5*qstep/1u} 53.21u 0 62.2u 0 62.21u {6*qstep/1u} 63.2u {6*qstep/1u} 63.21u 0)
+ipd_rows fd_rows 0 pwl(0 0 2.2u 0 2.21u {0*rows*qstep/1u} 3.2u {0*rows*qstep/1u} 3.21u 0 12.2u 0 12.21u {1*rows*qstep/1u} 13.2u {1*rows*qstep/1u} 13.21u 0
++ 22.2u 0 22.21u {2*rows*qstep/1u} 23.2u {2*rows*qstep/1u} 23.21u 0 32.2u 0 32.21u {3*rows*qstep/1u} 33.2u {3*rows*qstep/1u} 33.21u 0 42.2u 0 42.21u {4*rows*qstep/1u}
++ 43.2u {4*rows*qstep/1u} 43.21u 0 52.2u 0 52.21u {5*rows*qstep/1u} 53.2u {5*rows*qstep/1u} 53.21u 0 62.2u 0 62.21u {6*rows*qstep/1u} 63.2u {6*rows*qstep/1u} 63.21u 0)
+ipd_rest fd_rest 0 pwl(0 0 2.2u 0 2.21u {0*columns*qstep/1u} 3.2u {0*columns*qstep/1u} 3.21u 0 12.2u 0 12.21u {1*columns*qstep/1u} 13.2u {1*columns*qstep/1u} 13.21u 0
++ 22.2u 0 22.21u {2*columns*qstep/1u} 23.2u {2*columns*qstep/1u} 23.21u 0 32.2u 0 32.21u {3*columns*qstep/1u} 33.2u {3*columns*qstep/1u} 33.21u 0 42.2u 0 42.21u {4*columns*qstep/1u}
++ 43.2u {4*columns*qstep/1u} 43.21u 0 52.2u 0 52.21u {5*columns*qstep/1u} 53.2u {5*columns*qstep/1u} 53.21u 0 62.2u 0 62.21u {6*columns*qstep/1u} 63.2u {6*columns*qstep/1u} 63.21u 0)
 
-* trim code held at mid-range, comparator off
+* trim code held at mid-range in every column, comparators off
 vcode5 trim_l5 0 {vddd}
 vcode0 trim_l0 0 0
 vcode1 trim_l1 0 0
@@ -44,11 +60,10 @@ vcal cal_l 0 0
 vaz cmp_az_l 0 0
 vlatch cmp_latch_l 0 0
 
-* the column, its 4 pF bus and the next stage's 1 pF
-xcol vdda vddd 0 ibias_pin fd rst s1_n s2_n s2 pc_en rs_n col ph_rst ph_amp
-+ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out vref column
-xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* the column in its array, the other columns at the same code
+xarr vdda vdda_bias vdda_rest vddd 0 ibias_pin fd fd_rows fd_rest rst s1_n pc_en s2_n s2 rs_n rows_s2_n rows_s2 rows_rs_n
++ ph_rst ph_amp trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out col vref
++ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l array
 
 .control
 set num_threads=1

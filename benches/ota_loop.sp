@@ -1,18 +1,17 @@
 * ota_loop: loop gain of the ota in the amplify and reset phases, by Tian's method at its INN pin
 
-.include ../spice/pixel.spice
-.include ../spice/col_load.spice
-.include ../spice/bias.spice
-.include ../spice/ota.spice
-.include ../spice/cds.spice
+.include ../spice/column.spice
+.include ../spice/array_bias.spice
 
-.param rclk=1k
+.param rclk=1k rows=1023 columns=1023
 
 * supplies and bias current
 vvdda vdda 0 {vdd}
 vbsup bsup 0 {vdd + 1}
+vvddd vddd_s 0 {vddd}
 
-* static clocks, row selected, pixel sampling with its PC load on so that every node has a dc level
+* static clocks, row selected, pixel sampling with its PC load on so that every node has a dc level; the other
+* rows deselected, the other columns at the same code and phase
 vhigh high_s 0 {vdd}
 vlow low_s 0 0
 rrst high_s rst {rclk}
@@ -22,6 +21,9 @@ rs2 high_s s2 {rclk}
 rpc high_s pc_en {rclk}
 rrs low_s rs_n {rclk}
 rcal low_s cal {rclk}
+rrows_s2n high_s rows_s2_n {rclk}
+rrows_s2 low_s rows_s2 {rclk}
+rrows_rs high_s rows_rs_n {rclk}
 
 * trim code at mid-range
 rt5 high_s t5 {rclk}
@@ -35,14 +37,20 @@ rt0 low_s t0 {rclk}
 rphr_amplify low_s phr_amplify {rclk}
 rpha_amplify high_s pha_amplify {rclk}
 ibias_amplify bsup ibias_amplify 10u
+xarray_bias_amplify vdda 0 ibias_amplify vbn_amplify vbnc_amplify vref_amplify vtl_amplify vtm_amplify vth_amplify array_bias
 xpix_amplify vdda 0 fd_amplify rst s1_n s2_n s2 pc_amplify rs_n col_amplify pixel
-xload_amplify vdda 0 ibias_amplify col_amplify vbn_amplify vbnc_amplify col_load
-xbias_amplify vdda 0 vbn_amplify vbnc_amplify pc_en pc_amplify ib_amplify cal ibcmp_amplify
-+ vref_amplify vtl_amplify vtm_amplify vth_amplify bias
+xrows_amplify vdda 0 fd_rows_amplify rst s1_n rows_s2_n rows_s2 pc_amplify rows_rs_n col_amplify pixel copies={rows}
+xload_amplify vdda 0 col_amplify vbn_amplify vbnc_amplify col_load
+xbias_amplify vdda 0 vbn_amplify vbnc_amplify pc_en pc_amplify ib_amplify cal ibcmp_amplify column_bias
 xota_amplify vdda 0 vref_amplify inn_ota_amplify out_amplify ib_amplify ota
 xcds_amplify vdda 0 col_amplify inn_amplify out_amplify phr_amplify pha_amplify cal vtl_amplify vtm_amplify vth_amplify
 + t0 t1 t2 t3 t4 t5 cds
-xbus_amplify col_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xrest_amplify vdda vddd_s 0 vbn_amplify vbnc_amplify vref_amplify vtl_amplify vtm_amplify vth_amplify fd_rest_amplify rst s1_n s2_n s2
++ pc_en rs_n pc_rest_amplify col_rest_amplify phr_amplify pha_amplify low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
++ cmp_rest_amplify out_rest_amplify column copies={columns}
+xbus_rest_amplify col_rest_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xnext_rest_amplify out_rest_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
+xbus_amplify col_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
 xnext_amplify out_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_amplify inn_amplify inn_ota_amplify dc 0 ac 1
 iprobe_amplify 0 inn_amplify dc 0 ac 0
@@ -53,14 +61,20 @@ rdc_amplify inn_amplify out_amplify 1g
 rphr_reset high_s phr_reset {rclk}
 rpha_reset low_s pha_reset {rclk}
 ibias_reset bsup ibias_reset 10u
+xarray_bias_reset vdda 0 ibias_reset vbn_reset vbnc_reset vref_reset vtl_reset vtm_reset vth_reset array_bias
 xpix_reset vdda 0 fd_reset rst s1_n s2_n s2 pc_reset rs_n col_reset pixel
-xload_reset vdda 0 ibias_reset col_reset vbn_reset vbnc_reset col_load
-xbias_reset vdda 0 vbn_reset vbnc_reset pc_en pc_reset ib_reset cal ibcmp_reset
-+ vref_reset vtl_reset vtm_reset vth_reset bias
+xrows_reset vdda 0 fd_rows_reset rst s1_n rows_s2_n rows_s2 pc_reset rows_rs_n col_reset pixel copies={rows}
+xload_reset vdda 0 col_reset vbn_reset vbnc_reset col_load
+xbias_reset vdda 0 vbn_reset vbnc_reset pc_en pc_reset ib_reset cal ibcmp_reset column_bias
 xota_reset vdda 0 vref_reset inn_ota_reset out_reset ib_reset ota
 xcds_reset vdda 0 col_reset inn_reset out_reset phr_reset pha_reset cal vtl_reset vtm_reset vth_reset
 + t0 t1 t2 t3 t4 t5 cds
-xbus_reset col_reset 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xrest_reset vdda vddd_s 0 vbn_reset vbnc_reset vref_reset vtl_reset vtm_reset vth_reset fd_rest_reset rst s1_n s2_n s2
++ pc_en rs_n pc_rest_reset col_rest_reset phr_reset pha_reset low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
++ cmp_rest_reset out_rest_reset column copies={columns}
+xbus_rest_reset col_rest_reset 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xnext_rest_reset out_rest_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
+xbus_reset col_reset 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
 xnext_reset out_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_reset inn_reset inn_ota_reset dc 0 ac 1
 iprobe_reset 0 inn_reset dc 0 ac 0

@@ -1,16 +1,18 @@
 * settle: a full-scale row read at SHS, against the same row with its reset and amplify phases both 20 us longer
 
-.include ../spice/column.spice
+.include array.spice
 
-.param tlong=0 qfull=2.15f rclk=1k
+.param tlong=0 qfull=2.15f rows=1023 columns=1023 rclk=1k
 
 * supplies, settled
 vvdda vdda 0 {vdd}
+vvdda_bias vdda_bias 0 {vdd}
+vvdda_rest vdda_rest 0 {vdd}
 vvddd vddd 0 {vddd}
 vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin 10u
 
-* global sample, 0 to 5 us, with a full-scale transfer
+* global sample, 0 to 5 us, a full-scale transfer in every pixel
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 4.2u 0 4.21u {vdd})
 rrst rst_s rst {rclk}
 vpc pc_s 0 pwl(0 {vdd} 4.1u {vdd} 4.11u 0)
@@ -18,21 +20,30 @@ rpc pc_s pc_en {rclk}
 vs1 s1_s 0 pwl(0 0 4u 0 4.01u {vdd})
 rs1 s1_s s1_n {rclk}
 ipd fd 0 pwl(0 0 2.2u 0 2.21u {qfull/1u} 3.2u {qfull/1u} 3.21u 0)
+ipd_rows fd_rows 0 pwl(0 0 2.2u 0 2.21u {rows*qfull/1u} 3.2u {rows*qfull/1u} 3.21u 0)
+ipd_rest fd_rest 0 pwl(0 0 2.2u 0 2.21u {columns*qfull/1u} 3.2u {columns*qfull/1u} 3.21u 0)
+
+* the other rows: the global sample only
+vrows_s2n rows_s2n_s 0 pwl(0 0 2u 0 2.01u {vdd})
+rrows_s2n rows_s2n_s rows_s2_n {rclk}
+vrows_s2 rows_s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rrows_s2 rows_s2_s rows_s2 {rclk}
+vrows_rs rows_rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd})
+rrows_rs rows_rs_s rows_rs_n {rclk}
 
 * the measured row from 5 us; tlong lengthens its reset phase and its amplify phase
 vs2n s2n_s 0 pwl(0 0 2u 0 2.01u {vdd} {6.8u+tlong} {vdd} {6.81u+tlong} 0)
 rs2n s2n_s s2_n {rclk}
 vs2 s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 {6.8u+tlong} 0 {6.81u+tlong} {vdd})
 rs2 s2_s s2 {rclk}
-vrs rs_s 0 pwl(0 0 2.1u 0 2.11u {vdd} 5u {vdd} 5.01u 0 {9.9u+2*tlong} 0 {9.91u+2*tlong} {vdd})
+vrs rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 {9.9u+2*tlong} 0 {9.91u+2*tlong} {vdd})
 rrs rs_s rs_n {rclk}
-vphr phr_s 0 pwl(0 {vdd} 1.69u {vdd} 1.7u 0 5u 0 5.01u {vdd} {6.69u+tlong} {vdd} {6.7u+tlong} 0)
+vphr phr_s 0 pwl(0 {vdd} {6.69u+tlong} {vdd} {6.7u+tlong} 0)
 rphr phr_s ph_rst {rclk}
-vpha pha_s 0 pwl(0 0 1.8u 0 1.81u {vdd} 4.9u {vdd} 4.91u 0 {6.8u+tlong} 0 {6.81u+tlong} {vdd}
-+ {9.9u+2*tlong} {vdd} {9.91u+2*tlong} 0)
+vpha pha_s 0 pwl(0 0 {6.8u+tlong} 0 {6.81u+tlong} {vdd} {9.9u+2*tlong} {vdd} {9.91u+2*tlong} 0)
 rpha pha_s ph_amp {rclk}
 
-* trim code held at mid-range, comparator off
+* trim code held at mid-range in every column, comparators off
 vcode5 trim_l5 0 {vddd}
 vcode0 trim_l0 0 0
 vcode1 trim_l1 0 0
@@ -43,11 +54,10 @@ vcal cal_l 0 0
 vaz cmp_az_l 0 0
 vlatch cmp_latch_l 0 0
 
-* the column, its 4 pF bus and the next stage's 1 pF
-xcol vdda vddd 0 ibias_pin fd rst s1_n s2_n s2 pc_en rs_n col ph_rst ph_amp
-+ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out vref column
-xbus col 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xnext out 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* the column in its array, the other columns at the same code
+xarr vdda vdda_bias vdda_rest vddd 0 ibias_pin fd fd_rows fd_rest rst s1_n pc_en s2_n s2 rs_n rows_s2_n rows_s2 rows_rs_n
++ ph_rst ph_amp trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out col vref
++ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l array
 
 .control
 set num_threads=1
