@@ -4,7 +4,7 @@ CONFIG := signoff/column.toml
 CORNER ?= tt
 HARNESS := build/rtl/col_cal_harness.vvp
 
-.PHONY: all setup rtl tables sizes read test signoff sim clean
+.PHONY: all setup rtl tables sizes read test signoff sim mismatch crossings clean
 
 all: rtl
 
@@ -39,6 +39,19 @@ test: setup rtl
 
 signoff: setup rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# outside CI: the read over 30 fixed-seed mismatch samples at tt, and its spreads
+mismatch: setup rtl
+	$(SIGNOFF) sim $(CONFIG) read --corner tt --samples 30
+	$(PYTHON) -m measure.spread build/signoff/column.sim.read/spec/read dark_offset_mv trimmed_offset_mv pixel_offset_mv trim_code
+
+# outside CI: each block's shortest bench at the crossings of the ranges, and the over-exposed frames
+CROSSINGS := ff_hot_3v0 ss_cold_3v6 ff_cold_3v0_rc_high tt_hot_3v0
+CROSSING_BENCHES := ota_loop cmp_loop cmp_offset settle linearity array crosstalk
+crossings: setup rtl
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim sizing/crossings.toml $$bench --corner $$corner || exit 1; done; done
+	for corner in tt ss_cold ss_hot; do $(SIGNOFF) sim sizing/crossings.toml overexposure --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

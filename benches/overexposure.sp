@@ -1,0 +1,92 @@
+* overexposure: a full-scale frame, an over-exposed frame, then the full-scale frame again, one row read each
+
+.include array.spice
+
+.param qfull=2.15f qover=5.1f rows=1023 columns=1023 rclk=1k
+
+* supplies, settled
+vvdda vdda 0 {vdd}
+vvdda_bias vdda_bias 0 {vdd}
+vvdda_rest vdda_rest 0 {vdd}
+vvddd vddd 0 {vddd}
+vbsup bsup 0 {vdd + 1}
+ibias bsup ibias_pin 10u
+
+* frame of 10 us: global sample, then the row read from 5 us; the column stage held in reset through the global sample
+vrst rst_s 0 pulse({vdd} 0 1u 10n 10n 3.19u 10u)
+rrst rst_s rst {rclk}
+vpc pc_s 0 pulse(0 {vdd} 0 10n 10n 4.09u 10u)
+rpc pc_s pc_en {rclk}
+vs1 s1_s 0 pulse({vdd} 0 0 10n 10n 3.99u 10u)
+rs1 s1_s s1_n {rclk}
+vs2n s2n_s 0 pulse(0 {vdd} 2u 10n 10n 4.79u 10u)
+rs2n s2n_s s2_n {rclk}
+vs2 s2_s 0 pulse({vdd} 0 2u 10n 10n 4.79u 10u)
+rs2 s2_s s2 {rclk}
+vrs rs_s 0 pwl(0 {vdd} 10n 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 9.9u 0 9.91u {vdd} 10u {vdd} r=0)
+rrs rs_s rs_n {rclk}
+vphr phr_s 0 pulse(0 {vdd} 0 10n 10n 6.68u 10u)
+rphr phr_s ph_rst {rclk}
+vpha pha_s 0 pulse(0 {vdd} 6.8u 10n 10n 3.09u 10u)
+rpha pha_s ph_amp {rclk}
+
+* the other rows: the global sample only
+vrows_s2n rows_s2n_s 0 pulse({vdd} 0 0 10n 10n 1.99u 10u)
+rrows_s2n rows_s2n_s rows_s2_n {rclk}
+vrows_s2 rows_s2_s 0 pulse(0 {vdd} 0 10n 10n 1.99u 10u)
+rrows_s2 rows_s2_s rows_s2 {rclk}
+vrows_rs rows_rs_s 0 pulse({vdd} 0 0 10n 10n 4.19u 10u)
+rrows_rs rows_rs_s rows_rs_n {rclk}
+
+* photodiode transfer in the pixel under test only; the other pixels hold a full-scale image
+ipd fd 0 pwl(0 0 2.2u 0 2.21u {qfull/1u} 3.2u {qfull/1u} 3.21u 0 12.2u 0 12.21u {qover/1u} 13.2u {qover/1u} 13.21u 0
++ 22.2u 0 22.21u {qfull/1u} 23.2u {qfull/1u} 23.21u 0)
+ipd_rows fd_rows 0 pwl(0 0 2.2u 0 2.21u {rows*qfull/1u} 3.2u {rows*qfull/1u} 3.21u 0 12.2u 0 12.21u {rows*qfull/1u}
++ 13.2u {rows*qfull/1u} 13.21u 0 22.2u 0 22.21u {rows*qfull/1u} 23.2u {rows*qfull/1u} 23.21u 0)
+ipd_rest fd_rest 0 pwl(0 0 2.2u 0 2.21u {columns*qfull/1u} 3.2u {columns*qfull/1u} 3.21u 0 12.2u 0 12.21u {columns*qfull/1u}
++ 13.2u {columns*qfull/1u} 13.21u 0 22.2u 0 22.21u {columns*qfull/1u} 23.2u {columns*qfull/1u} 23.21u 0)
+
+* trim code held at mid-range in every column, comparators off
+vcode5 trim_l5 0 {vddd}
+vcode0 trim_l0 0 0
+vcode1 trim_l1 0 0
+vcode2 trim_l2 0 0
+vcode3 trim_l3 0 0
+vcode4 trim_l4 0 0
+vcal cal_l 0 0
+vaz cmp_az_l 0 0
+vlatch cmp_latch_l 0 0
+
+* the column in its array, the other columns at the same code
+xarr vdda vdda_bias vdda_rest vddd 0 ibias_pin fd fd_rows fd_rest rst s1_n pc_en s2_n s2 rs_n rows_s2_n rows_s2 rows_rs_n
++ ph_rst ph_amp trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out col vref
++ trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l array
+
+.control
+set num_threads=1
+save v(out) v(vref) v(fd)
+
+* FD 1.5 V below its reset level
+tran 5n 30u 0 20n
+meas tran fd_rst0 find v(fd) at=2.1u
+meas tran fd_sig0 find v(fd) at=3.9u
+meas tran out0 find v(out) at=9.85u
+meas tran vref0 find v(vref) at=9.85u
+meas tran fd_rst_over find v(fd) at=12.1u
+meas tran fd_sig_over find v(fd) at=13.9u
+meas tran out_over find v(out) at=19.85u
+meas tran vref_over find v(vref) at=19.85u
+meas tran out_after find v(out) at=29.85u
+meas tran vref_after find v(vref) at=29.85u
+
+* FD pulled to the ground
+alterparam qover=15f
+reset
+tran 5n 30u 0 20n
+meas tran fd_sig_ground find v(fd) at=13.9u
+meas tran out_ground find v(out) at=19.85u
+meas tran vref_ground find v(vref) at=19.85u
+meas tran out_after_ground find v(out) at=29.85u
+meas tran vref_after_ground find v(vref) at=29.85u
+.endc
+.end
