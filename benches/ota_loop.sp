@@ -4,6 +4,7 @@
 .include ../spice/col_load.spice
 .include ../spice/bias.spice
 .include ../spice/ota.spice
+.include ../spice/trim_bit.spice
 .include ../spice/cds.spice
 
 .param rclk=1k

@@ -68,6 +68,31 @@ VREF noise
    gives 74 uV. VREF is now 0.91 to 1.01 V over the corners and is within 0.1 mV of its final value 17.5 us after
    the supply ramp at ss_hot, before the first decision at 25 us.
 
+Bias lines slow after a row start
+   Each row start steps the bus of every column, and the column loads' cascodes kicked VBNC by about 0.2 V and VBN
+   by 45 mV. With the master at 80 uA through 5 kohm, VBNC recovered with a time constant of about 1 us, so the PC
+   current differed between the reset and signal samples and the load current between SHR and SHS. In the
+   crosstalk bench at tt the read in the array was 25 mV lower at OUT than the column's read alone. The master now
+   runs at 400 uA through 1.1 kohm, which left 2.5 mV, and array_bias draws 2.79 mA.
+
+Global lines slowed by the other columns' gates
+   With every line across the array driven through one 1 kohm resistor, the other columns' switch gates slowed its
+   edges (S2_N at 2.94 V and S1_N at 2.71 V 10 ns after their edges, against 3.30 V and 3.06 V alone). The switch
+   charge on C1 and C2 then differed, and the read in the array was 2.5 mV off the column alone at OUT (tt). The
+   crosstalk bench drives these lines through 1 ohm, which stands for 1 kohm in each of the 1024 columns, so that
+   it compares the shared references only. The read bench still drives them through 1 kohm.
+
+Trim ladder span
+   The two ladder legs, drawn as 150 ohm at 5.73/2.55 um, measure 217 ohm at tt because about 72 ohm of each is
+   contact and head resistance. VTH - VTL was 114 mV and the LSB 0.75 mV at the bus. At 5.73/1.25 um the span is
+   75.5 mV and the LSB 0.50 mV at tt.
+
+Dark read after the bias fix
+   With VBN and VBNC settled before every sample, the read bench at tt gives a dark read of -11.1 mV at OUT
+   (1.23 % of FS) where it gave -0.85 mV (0.14 %) before, with the same trim code (32). The PC line now moves by
+   0.1 mV between the reset and signal samples, against 7.7 mV before. The shift has not been traced yet, and the
+   row still holds.
+
 OTA and CDS network
 -------------------
 
@@ -83,6 +108,14 @@ Folding sinks carrying too much
    The sinks carried 10 uA instead of 7.5 uA through a narrow bias diode, which pushed the top mirror into triode
    (71.5 dB at tt). The sinks and bias source were resized, the mirror's resistor raised to 160 kohm and the
    cascodes drawn at L = 2 um, which gives 85 dB.
+
+Trim charge that depends on the code
+   As drawn in the first cut, a column at code 63 took 63 units' charge from VTH in every row and a column at code 0
+   took none, about 6.5 pC an edge over 1024 columns (review of the array revision, case B3). Every trim unit now
+   has a complement unit with its top plate on ground, whose bottom plate moves the other way (to VTL when the unit
+   goes to VTH, and to VTH when it goes to VTL), so each column takes the same charge from each reference whatever
+   its code. The decode and the six plate switches of one bit are the subcircuit trim_bit. In the crosstalk bench
+   the other columns at code 0 and at code 63 move the read by 0.033 and 0.051 % of FS at tt.
 
 Reset switch injection
    The reset switch alone put +18 mV on OUT at tt. A half-size dummy driven by PH_RST's complement brings it to
@@ -184,3 +217,6 @@ sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sig
    * - cmp_loop
      - 1.2 s
      -
+   * - crosstalk (five 30.9 us runs and one of 15.9 us)
+     - 70 s
+     - 240 s

@@ -17,158 +17,143 @@ xmdum INN PH_RST_N INN GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=
 xmn_amp PH_AMP_N PH_AMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
 xmp_amp PH_AMP_N PH_AMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 
-* bit 0
-xcu0_0 INN B0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}  $ cu, 2.65 fF at tt
-xmn_t0 TN0 T0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t0 TN0 T0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high0 HIGH0 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high0 HIGH0 TN0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high0 HIGH0_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high0 HIGH0 TN0 HIGH0_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low0 LOW0 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low0 LOW0 T0 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low0 LOW0_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low0 LOW0 T0 LOW0_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm0 B0 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}  $ nmos passes 1.5 V below 14 kohm at 3.0 V, ss
-xsh0 B0 HIGH0 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl0 B0 LOW0 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
+* trim units, bit k is 2^k units
+xcu0_0 INN PLATE0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}  $ cu, 2.65 fF at tt
+xcu1_0 INN PLATE1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu1_1 INN PLATE1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu2_0 INN PLATE2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu2_1 INN PLATE2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu2_2 INN PLATE2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu2_3 INN PLATE2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_0 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_1 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_2 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_3 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_4 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_5 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_6 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu3_7 INN PLATE3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_0 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_1 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_2 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_3 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_4 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_5 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_6 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_7 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_8 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_9 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_10 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_11 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_12 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_13 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_14 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu4_15 INN PLATE4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_0 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_1 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_2 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_3 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_4 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_5 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_6 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_7 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_8 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_9 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_10 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_11 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_12 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_13 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_14 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_15 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_16 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_17 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_18 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_19 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_20 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_21 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_22 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_23 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_24 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_25 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_26 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_27 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_28 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_29 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_30 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcu5_31 INN PLATE5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
 
-* bit 1
-xcu1_0 INN B1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu1_1 INN B1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_t1 TN1 T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t1 TN1 T1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high1 HIGH1 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high1 HIGH1 TN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high1 HIGH1_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high1 HIGH1 TN1 HIGH1_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low1 LOW1 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low1 LOW1 T1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low1 LOW1_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low1 LOW1 T1 LOW1_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm1 B1 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsh1 B1 HIGH1 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl1 B1 LOW1 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
+* complement units on ground
+xcc0_0 GND COMPLEMENT0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}  $ one for every trim unit
+xcc1_0 GND COMPLEMENT1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc1_1 GND COMPLEMENT1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc2_0 GND COMPLEMENT2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc2_1 GND COMPLEMENT2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc2_2 GND COMPLEMENT2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc2_3 GND COMPLEMENT2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_0 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_1 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_2 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_3 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_4 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_5 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_6 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc3_7 GND COMPLEMENT3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_0 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_1 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_2 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_3 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_4 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_5 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_6 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_7 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_8 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_9 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_10 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_11 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_12 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_13 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_14 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc4_15 GND COMPLEMENT4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_0 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_1 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_2 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_3 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_4 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_5 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_6 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_7 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_8 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_9 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_10 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_11 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_12 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_13 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_14 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_15 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_16 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_17 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_18 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_19 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_20 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_21 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_22 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_23 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_24 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_25 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_26 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_27 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_28 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_29 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_30 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
+xcc5_31 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
 
-* bit 2
-xcu2_0 INN B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu2_1 INN B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu2_2 INN B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu2_3 INN B2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_t2 TN2 T2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t2 TN2 T2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high2 HIGH2 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high2 HIGH2 TN2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high2 HIGH2_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high2 HIGH2 TN2 HIGH2_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low2 LOW2 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low2 LOW2 T2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low2 LOW2_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low2 LOW2 T2 LOW2_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm2 B2 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsh2 B2 HIGH2 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl2 B2 LOW2 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-
-* bit 3
-xcu3_0 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_1 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_2 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_3 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_4 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_5 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_6 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu3_7 INN B3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_t3 TN3 T3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t3 TN3 T3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high3 HIGH3 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high3 HIGH3 TN3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high3 HIGH3_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high3 HIGH3 TN3 HIGH3_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low3 LOW3 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low3 LOW3 T3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low3 LOW3_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low3 LOW3 T3 LOW3_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm3 B3 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsh3 B3 HIGH3 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl3 B3 LOW3 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-
-* bit 4
-xcu4_0 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_1 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_2 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_3 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_4 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_5 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_6 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_7 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_8 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_9 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_10 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_11 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_12 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_13 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_14 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu4_15 INN B4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_t4 TN4 T4 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t4 TN4 T4 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high4 HIGH4 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high4 HIGH4 TN4 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high4 HIGH4_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high4 HIGH4 TN4 HIGH4_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low4 LOW4 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low4 LOW4 T4 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low4 LOW4_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low4 LOW4 T4 LOW4_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm4 B4 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsh4 B4 HIGH4 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl4 B4 LOW4 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-
-* bit 5
-xcu5_0 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_1 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_2 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_3 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_4 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_5 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_6 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_7 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_8 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_9 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_10 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_11 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_12 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_13 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_14 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_15 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_16 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_17 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_18 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_19 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_20 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_21 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_22 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_23 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_24 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_25 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_26 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_27 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_28 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_29 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_30 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xcu5_31 INN B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_t5 TN5 T5 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_t5 TN5 T5 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_high5 HIGH5 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_high5 HIGH5 TN5 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_high5 HIGH5_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_high5 HIGH5 TN5 HIGH5_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmna_low5 LOW5 PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_low5 LOW5 T5 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_low5 LOW5_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_low5 LOW5 T5 LOW5_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xsm5 B5 PH_AMP_N VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsh5 B5 HIGH5 VTH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xsl5 B5 LOW5 VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
+* bit decode and plate switches
+xbit0 VDDA GND T0 PH_AMP_N PLATE0 COMPLEMENT0 VTL VTM VTH trim_bit copies={copies}
+xbit1 VDDA GND T1 PH_AMP_N PLATE1 COMPLEMENT1 VTL VTM VTH trim_bit copies={copies}
+xbit2 VDDA GND T2 PH_AMP_N PLATE2 COMPLEMENT2 VTL VTM VTH trim_bit copies={copies}
+xbit3 VDDA GND T3 PH_AMP_N PLATE3 COMPLEMENT3 VTL VTM VTH trim_bit copies={copies}
+xbit4 VDDA GND T4 PH_AMP_N PLATE4 COMPLEMENT4 VTL VTM VTH trim_bit copies={copies}
+xbit5 VDDA GND T5 PH_AMP_N PLATE5 COMPLEMENT5 VTL VTM VTH trim_bit copies={copies}
 
 * half-lsb unit, steps in calibration rows only
 xcuh INN BH sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}

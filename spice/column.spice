@@ -4,6 +4,7 @@
 .include col_load.spice
 .include column_bias.spice
 .include ota.spice
+.include trim_bit.spice
 .include cds.spice
 .include cmp_preamp.spice
 .include comparator.spice
