@@ -42,6 +42,113 @@ C2 sampled with the row deselected
    With RS_N high during the global sample, SF2's gate charge (about 12 fC with this SF2) moved C2 by 120 mV at tt
    when the row was selected for the read. RS_N is now held low until S2 has opened, and C2 moves by 0.24 mV.
 
+Bus loaded by the other rows
+   With the other 1023 rows as one lumped pixel on COL, their deselected SF2s (native 2/1 um, channel on with the
+   gate on C2) and row-select drains put about 8.6 pF on the bus at tt, more than the whole 4 pF. SF2 is now the
+   smallest native (0.42/0.9 um) and the row select the smallest PMOS (0.42/0.5 um), which drops 0.27 V at
+   10 uA. With the cancel device below, the other rows give 3.2 pF at COL = 1.5 V, cin 0.4 pF, and the bus
+   capacitor (11.2 x 11.2 um, about 0.27 pF) makes COL's total 4.00 pF at tt. The total was measured by an AC
+   run of the array deck at 100 kHz, with COL driven by a DC source carrying 1 V of AC, every row deselected
+   and holding its reset level, and the stage in reset, as C = -Im(I)/(2 pi f). It is 4.20 pF at COL = 0.5 V
+   and 3.04 pF at 2.2 V, where the deselected channels turn off.
+
+Dark read moved by the global sample
+   In the global sample every row is selected and the 1024 SF2s share the 10 uA load, so each keeps far less
+   channel charge on C2 than in its read. C2 alone gives that charge up at SHR, and C1 and C2 share it at SHS,
+   so the dark read moves. ``sizing/rows.py`` runs one frame with 1, 2, 4, 8 and 16 real rows selected (the
+   other rows lumped and deselected on the bus), and with the read row and the lumped 1023 rows selected. The
+   table gives the dark read's shift at the bus against one row, in % of full scale, from
+   ``python3 rows.py --corner tt`` and ``--corner ss_hot``. The previous pixel ran with
+   ``--pixel previous_pixel.spice --bus 38``, its netlist taken by ``git show 5a713f5:spice/pixel.spice`` and its
+   38 um bus capacitor.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Rows selected
+        - Previous pixel, tt
+        - Previous pixel, ss_hot
+        - This pixel, tt
+        - This pixel, ss_hot
+      * - 2
+        - 0.28
+        - 0.30
+        - 0.025
+        - 0.019
+      * - 4
+        - 0.44
+        - 0.47
+        - 0.046
+        - 0.044
+      * - 8
+        - 0.54
+        - 0.58
+        - 0.053
+        - 0.054
+      * - 16
+        - 0.61
+        - 0.67
+        - 0.053
+        - 0.057
+      * - 1024, lumped
+        - 0.89
+        - 0.98
+        - 0.024
+        - 0.035
+
+   For the previous pixel each doubling adds about 0.7 times what the last one did, which carries the 16-row
+   run to about 0.8 % at 1024 rows at tt, close to the lumped run's 0.89 %. For this pixel the real rows
+   settle at 0.05 % from 8 rows on, and the lumped run agrees within 0.03 % of full scale, so the lumped pixel
+   stands for the other rows in every bench.
+
+   Of the three ways planned, opening S2 row by row with only that row selected would take 1024 selections while
+   FD floats, and would move RS_N in that time, which the global sample's timing forbids. The smallest SF2 alone
+   (first attempt) left 0.50 % at tt and 0.55 % at ss_hot, because its charge goes as L^2 over the overdrive and
+   0.9 um is the shortest native. The pixel therefore adds a cancellation that tracks the corners by itself. The
+   bus sits higher in the global sample than in the read, by the difference of SF2's gate-source voltage at
+   10 nA and at 10 uA, and a small capacitance from C1 to the bus takes the same charge from C1 as the bus falls
+   back, so both samples shift alike. A second attempt drew it as an always-off PMOS of 1.2/0.5 um, which
+   cancelled to within 0.05 mV at the bus at every corner but added 1.4 fF a row to the bus. The device kept is
+   an NMOS of 0.6/0.5 um (gate on C1, source and drain on COL, off at every sample since its source sits above
+   1 V), sharing SF2's source strip, which adds 1.1 fF a row and cancels to within 0.1 mV at the bus at every
+   corner. A copy with its source and drain on VDDA puts the same gate capacitance on C2. The array bench's
+   global_sample row, which also holds the other columns, reads 0.19 % at tt and 0.23 % at ss_hot, most of it
+   from the shared bias (below).
+
+Unequal sharing after the bus changes
+   The cancel device's gate on C1 and the smaller SF2 on C2 raised C1's share to 0.508 to 0.510, and a bright
+   row read 0.9 to 1.2 % of full scale high. C2 is now 7.04 um on a side (3.4 fF more than C1), which brings the
+   share to 0.4998 to 0.5014 over the corners in a pixel run and the bright read error to 0.19 to 0.58 %.
+
+PC line moved by the shared bias
+   The first read on the array read 0.60 % of full scale at tt, with PC 7.7 mV lower at the signal sample than
+   at the reset sample. Every column's bus and PC-line sink step at the start of the global sample and kick VBN
+   by about 70 mV and VBNC by about 260 mV, which recover over about a microsecond, and the PC replica's current
+   came from VBN. The replica's PMOS mirror gate is now held on 0.5 pF while PC_EN is high, so the replica
+   current stays at its value before the global sample. The follower's sink mirrors the replica's load diode
+   from the line itself rather than VBN, so it also stops once the line is pulled down, and no column's PC line
+   kicks the shared bias. PC settles within 0.1 mV in 0.5 to 1 us of PC_EN, dips 0.4 mV during a bright
+   transfer and is back by the signal sample, and moves by less than 1 uV between the samples at every corner.
+
+Dark read moved by the row start of every column
+   With PC steady, the dark read error of the read bench rose to 2.0 % at tt and 3.4 % at ss_hot. After the
+   global sample every bus falls to 0 V, and at the first row's start the 1024 column loads leave triode
+   together. Their cascodes' channel charge kicked VBNC by about 130 mV, whose recovery through array_bias
+   still held VBN 0.7 mV high at SHR at tt. The load current was then 0.8 % high, which the smaller SF2 (gm/ID
+   2.8) turns into 2.9 mV at the bus. The drift of PC had hidden it by chance. The load's cascode is now two
+   units of 1.2/0.5 um in place of eight of 1.2/1 um, an eighth of the gate, and keeps 10 uA within 2 % over
+   COL = 0.5 to 2.5 V. The dark read error is 0.99 % at tt and 1.39 % at ss_hot. The read bench with one
+   column in place of 1024 moves the dark read by 1.1 mV at the bus at tt and 1.9 mV at ss_hot (0.5 and 0.9 %
+   of full scale), so most of what is left still comes from VBN's recovery in array_bias. The same drift is most of a settling error of 0.38 % at tt and 0.80 % at ss_hot in a scratch run
+   on the array (a full-scale row against the row held 20 us longer), against 1.85 % and 3.06 % for the
+   previous pixel, PC driver and load on the same deck.
+
+Second row read with the other columns idle
+   The array bench's other columns first followed only the first row's lines, so the second row was read with
+   every other column deselected and read 1.6 % of full scale off its read in the frame where both rows held
+   the same image. The other columns now carry a second lumped row on the second row's lines, and the row
+   isolation reads 0.09 % at tt and 0.20 % at ss_hot.
+
 Bias and references
 -------------------
 
@@ -163,9 +270,12 @@ sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sig
    * - Bench
      - CPU time
      - Budget
-   * - read (75 us with co-simulation)
-     - 41 s
+   * - read (75 us with co-simulation, with the array)
+     - 99 s
      - 120 s
+   * - array (65 us, then the first 35 us again with the other rows' PC gates off the line)
+     - 43 s
+     - 240 s
    * - trim, one mismatch sample (60 us with co-simulation; 34 runs took 1208 s)
      - 36 s
      - 60 s

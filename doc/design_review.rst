@@ -115,11 +115,9 @@ Second review
      - RS_N is held low in the global sample until S2 has opened, so C2 is sampled with SF2 biased as in the
        read. A pixel run showed C2 move by 120 mV at tt with the old timing and 0.24 mV with the new one.
      - The project's row dark_read (``read.error_dark_pct`` at every corner) and ``read.dark_offset_mv``; every
-       bench's global sample holds RS_N low until 2.1 us. Still open for an array: with every row selected in the
-       global sample, the rows share the 10 uA load and each SF2 runs near subthreshold, so its gate keeps less
-       channel charge than in the read. A hand estimate for the 2/1 um native SF2 is about 0.9 fC, which the CDS
-       leaves as about 4 mV at the bus in every dark read. The benches hold one pixel on the bus and cannot show
-       it; it stands on the pending list.
+       bench's global sample holds RS_N low until 2.1 us. With every row selected in the global sample the rows
+       share the 10 uA load and each SF2 keeps less channel charge than in its read. The smallest SF2 and a
+       cancel device on C1 hold this within the project's row global_sample (array bench, every corner).
    * - R3
      - A settling reference taken from the same row held longer carries any error frozen at SHR, so the settling
        row cannot see it.

@@ -10,6 +10,7 @@ BUS_CURRENT = 10e-6
 CAP_DENSITY = 2e-15
 CAP_GROW = 0.15
 S1_KICK_RATIO = 1.4
+C2_EXTRA = 3.4e-15
 
 
 def gmid_at(device, length, id_per_um):
@@ -56,14 +57,22 @@ def sizes():
     # an always-off copy of the dummy on C2 balances the dummy's overlap and junction on C1
     result["c2_balance"] = result["s2"]
 
-    # SF2: 10 uA at gm/ID near 9 keeps its gate, and the charge it moves on C2, small
-    width, length = 2.0, 1.0
+    # SF2: the 1023 deselected rows sit on the bus with their channels on, so SF2 is the smallest native, which
+    # also holds the least channel charge for 10 uA (it goes as L^2 over the overdrive)
+    width, length = 0.42, 0.9
     result["follower2"] = (width, length, gmid_at(native, length, BUS_CURRENT / width))
 
-    # row select: fully on with Vsg = VDDA, 2 um keeps its drop at 10 uA to a few mV
-    result["row_select"] = (2.0, 0.5, None)
+    # row select: the smallest PMOS, whose drain the deselected rows also put on the bus; at Vsg = VDDA it
+    # drops about 0.27 V at 10 uA, which SF2's drain can spare
+    result["row_select"] = (0.42, 0.5, None)
+
+    # cancel device: its gate overlap from C1 to the bus matches the gate charge that SF2 gains between the
+    # global sample, with every row sharing the load, and its read; found by simulation (sizing/rows.py)
+    result["cancel"] = (0.6, 0.5, None)
 
     result["hold_cap_side"] = cap_side(100e-15)
+    # C2 carries what C1 alone sees (the cancel device, S1's drain), so the two share equally
+    result["c2_side"] = cap_side(100e-15 + C2_EXTRA)
     return result
 
 
