@@ -143,6 +143,16 @@ Dark read moved by the row start of every column
    on the array (a full-scale row against the row held 20 us longer), against 1.85 % and 3.06 % for the
    previous pixel, PC driver and load on the same deck.
 
+Bus noise of the smaller SF2
+   SF2 at 0.42/0.9 um runs at gm/ID 2.8, so the load's noise current reaches the bus through a third of the
+   previous transconductance, and its small gate has more 1/f noise. A scratch .noise run at ss_hot (the
+   selected SF2 with its gate on a source, the load, array_bias, the lumped rows deselected and the 4 pF bus),
+   weighted by the CDS difference over the 3.15 us from SHR to SHS, gives 200 uV rms at the bus against 69 uV
+   for the previous SF2, load and bus. SF2 gives 145 uV of it (134 uV of 1/f), the load's mirror 117 uV and
+   array_bias's master 35 uV. The noise bench was not run on this revision, because it is being moved onto
+   the array. Put in place of the previous bus term, the figure would take the recorded 371 uV at ss_hot to
+   about 416 uV, under the 450 uV limit. A larger SF2 would cut this but does not fit in the 4 pF bus.
+
 Second row read with the other columns idle
    The array bench's other columns first followed only the first row's lines, so the second row was read with
    every other column deselected and read 1.6 % of full scale off its read in the frame where both rows held

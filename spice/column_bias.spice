@@ -28,7 +28,7 @@ xreplica_load replica_load replica_load GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1
 * nothing on the line reaches VBN
 xpc_follower PC follower_gate pc_drain GND sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={16*copies} mult={16*copies}  $ 20 uA, about 0.3 mS into 1024 pc gates
 xpc_supply pc_drain PC_EN_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={copies} mult={copies}  $ passes the follower's charging current
-xpc_sink PC replica_load GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.89 l=8 ad=0.548 as=0.548 pd=4.36 ps=4.36 m={16*copies} mult={16*copies}
+xpc_sink PC replica_load GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.89 l=8 ad=0.548 as=0.548 pd=4.36 ps=4.36 m={16*copies} mult={16*copies} $ sixteen replica loads, 20 uA at the line's level
 xpc_pulldown PC PC_EN_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}  $ empties the line after the sample
 xpc_inverter_p PC_EN_N PC_EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 xpc_inverter_n PC_EN_N PC_EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
