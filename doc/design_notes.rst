@@ -141,7 +141,8 @@ Dark read moved by the row start of every column
    column in place of 1024 moves the dark read by 1.1 mV at the bus at tt and 1.9 mV at ss_hot (0.5 and 0.9 %
    of full scale), so most of what is left still comes from VBN's recovery in array_bias. The same drift is most of a settling error of 0.38 % at tt and 0.80 % at ss_hot in a scratch run
    on the array (a full-scale row against the row held 20 us longer), against 1.85 % and 3.06 % for the
-   previous pixel, PC driver and load on the same deck.
+   previous pixel, PC driver and load on the same deck. With one column in place of 1024 the same run settles
+   to 0.003 % at tt and 0.006 % at ss_hot, so the bus itself settles and the rest belongs to array_bias.
 
 Bus noise of the smaller SF2
    SF2 at 0.42/0.9 um runs at gm/ID 2.8, so the load's noise current reaches the bus through a third of the
