@@ -13,14 +13,14 @@ vvddd vddd 0 {vddd}
 vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin 10u
 
-* frames, each a global sample then its read rows, from an operating point inside a global sample with the
-* pc line still off:
+* frames, each a global sample and its read rows, by start time in us; the run starts from an operating point
+* inside the first global sample with the pc line still off
 * 0 dark, every row selected, no read
 * 5 dark, only the first row selected, first row read at 10
 * 15 dark, every row selected, first row read at 20
 * 25 bright, only the first row selected, first row read at 30
 * 35 bright, every row selected, both rows read at 40 and 45
-* 50 first row dark and second row bright, every row selected, both rows read at 55 and 60
+* 50 second row bright and the rest dark, every row selected, both rows read at 55 and 60
 
 * global clocks
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 4.2u 0 4.21u {vdd} 6u {vdd} 6.01u 0 9.2u 0 9.21u {vdd}
