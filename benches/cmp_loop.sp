@@ -29,6 +29,9 @@ xarray_bias vdda 0 ibias vbn vbnc vref vtl vtm vth array_bias
 xbias vdda 0 vbn vbnc pc_en pc ib_ota en ib_cmp column_bias
 * the ota current is returned to VDDA, since no ota sits on it here
 rota ib_ota vdda 1k
+* the pc replica's mirror gate is held on its capacitor while PC_EN is high, so these give it its level
+rheld xbias.replica_held xbias.replica_pmos 1g
+rheld_rest xrest.xbias.replica_held xrest.xbias.replica_pmos 1g
 
 * the auto-zero feedback switch drives FB (x) and the preamp gate INN (y) is its only load; the comparator joins them.
 xpreamp vdda 0 vref vref ib_cmp en az second fb inn cmp_preamp

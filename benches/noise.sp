@@ -38,6 +38,9 @@ vfdl fd_level 0 {vfd}
 rc2 xarr.xcol.xpix.c2 c2_level 1e12 noisy=0
 vc2l c2_level 0 {vc2}
 rinn xarr.xcol.inn out 1e12 noisy=0
+* the pc replica's mirror gate is held on its capacitor while PC_EN is high, so DC needs its level
+rheld xarr.xcol.xbias.replica_held xarr.xcol.xbias.replica_pmos 1e12 noisy=0
+rheld_rest xarr.xrest.xbias.replica_held xarr.xrest.xbias.replica_pmos 1e12 noisy=0
 
 * the kit's fully-on nfet_g5v0d10v5 gives negative thermal noise in .noise, so the reset switch is held open and,
 * where the OTA must be in unity feedback, rinn stands for its on-resistance (5 kohm) without noise; kT/C is added instead.

@@ -24,6 +24,7 @@ rcal low_s cal {rclk}
 rrows_s2n high_s rows_s2_n {rclk}
 rrows_s2 low_s rows_s2 {rclk}
 rrows_rs high_s rows_rs_n {rclk}
+* the pc replica's mirror gate is held on its capacitor while PC_EN is high, so the rheld resistors give it its level
 
 * trim code at mid-range
 rt5 high_s t5 {rclk}
@@ -54,6 +55,8 @@ xbus_amplify col_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
 xnext_amplify out_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_amplify inn_amplify inn_ota_amplify dc 0 ac 1
 iprobe_amplify 0 inn_amplify dc 0 ac 0
+rheld_amplify xbias_amplify.replica_held xbias_amplify.replica_pmos 1g
+rheld_rest_amplify xrest_amplify.xbias.replica_held xrest_amplify.xbias.replica_pmos 1g
 * INN has no dc path in this phase. The 1 Gohm gives it the level that the reset leaves and is negligible above a few kHz.
 rdc_amplify inn_amplify out_amplify 1g
 
@@ -78,6 +81,8 @@ xbus_reset col_reset 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
 xnext_reset out_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_reset inn_reset inn_ota_reset dc 0 ac 1
 iprobe_reset 0 inn_reset dc 0 ac 0
+rheld_reset xbias_reset.replica_held xbias_reset.replica_pmos 1g
+rheld_rest_reset xrest_reset.xbias.replica_held xrest_reset.xbias.replica_pmos 1g
 
 .control
 set num_threads=1

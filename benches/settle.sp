@@ -15,7 +15,7 @@ ibias bsup ibias_pin 10u
 * global sample, 0 to 5 us, a full-scale transfer in every pixel
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 4.2u 0 4.21u {vdd})
 rrst rst_s rst {rclk}
-vpc pc_s 0 pwl(0 {vdd} 4.1u {vdd} 4.11u 0)
+vpc pc_s 0 pwl(0 0 10n {vdd} 4.1u {vdd} 4.11u 0)
 rpc pc_s pc_en {rclk}
 vs1 s1_s 0 pwl(0 0 4u 0 4.01u {vdd})
 rs1 s1_s s1_n {rclk}
