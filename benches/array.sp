@@ -3,7 +3,7 @@
 
 .include array_rows.spice
 
-.param qbright=1.6f rows=1022 columns=1023 rclk=1k rjoin=1 rapart=1e12
+.param qbright=1.6f rows=1022 columns=1023 rclk=1k rline={rclk/1024} rjoin=1 rapart=1e12
 
 * supplies, settled
 vvdda vdda 0 {vdd}
@@ -23,67 +23,68 @@ ibias bsup ibias_pin 10u
 * 50 second row bright and the rest dark, every row selected, both rows read at 55 and 60
 
 * global clocks
+* lines across the array are driven through 1 kohm for each column in parallel
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 4.2u 0 4.21u {vdd} 6u {vdd} 6.01u 0 9.2u 0 9.21u {vdd}
 + 16u {vdd} 16.01u 0 19.2u 0 19.21u {vdd} 26u {vdd} 26.01u 0 29.2u 0 29.21u {vdd}
 + 36u {vdd} 36.01u 0 39.2u 0 39.21u {vdd} 51u {vdd} 51.01u 0 54.2u 0 54.21u {vdd})
-rrst rst_s rst {rclk}
+rrst rst_s rst {rline}
 vpc pc_s 0 pwl(0 0 10n 0 20n {vdd} 4.1u {vdd} 4.11u 0 5u 0 5.01u {vdd} 9.1u {vdd} 9.11u 0 15u 0 15.01u {vdd} 19.1u {vdd} 19.11u 0
 + 25u 0 25.01u {vdd} 29.1u {vdd} 29.11u 0 35u 0 35.01u {vdd} 39.1u {vdd} 39.11u 0 50u 0 50.01u {vdd} 54.1u {vdd} 54.11u 0)
-rpc pc_s pc_en {rclk}
+rpc pc_s pc_en {rline}
 vs1 s1_s 0 pwl(0 0 4u 0 4.01u {vdd} 5u {vdd} 5.01u 0 9u 0 9.01u {vdd} 15u {vdd} 15.01u 0 19u 0 19.01u {vdd}
 + 25u {vdd} 25.01u 0 29u 0 29.01u {vdd} 35u {vdd} 35.01u 0 39u 0 39.01u {vdd} 50u {vdd} 50.01u 0 54u 0 54.01u {vdd})
-rs1 s1_s s1_n {rclk}
+rs1 s1_s s1_n {rline}
 
 * first row
 vs2n s2n_s 0 pwl(0 0 2u 0 2.01u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd} 11.8u {vdd} 11.81u 0 17u 0 17.01u {vdd}
 + 21.8u {vdd} 21.81u 0 27u 0 27.01u {vdd} 31.8u {vdd} 31.81u 0 37u 0 37.01u {vdd} 41.8u {vdd} 41.81u 0
 + 52u 0 52.01u {vdd} 56.8u {vdd} 56.81u 0)
-rs2n s2n_s s2_n {rclk}
+rs2n s2n_s s2_n {rline}
 vs2 s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 5u 0 5.01u {vdd} 7u {vdd} 7.01u 0 11.8u 0 11.81u {vdd} 17u {vdd} 17.01u 0
 + 21.8u 0 21.81u {vdd} 27u {vdd} 27.01u 0 31.8u 0 31.81u {vdd} 37u {vdd} 37.01u 0 41.8u 0 41.81u {vdd}
 + 52u {vdd} 52.01u 0 56.8u 0 56.81u {vdd})
-rs2 s2_s s2 {rclk}
+rs2 s2_s s2 {rline}
 vrs rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 9.2u 0 9.21u {vdd} 10u {vdd} 10.01u 0 14.9u 0 14.91u {vdd}
 + 15u {vdd} 15.01u 0 19.2u 0 19.21u {vdd} 20u {vdd} 20.01u 0 24.9u 0 24.91u {vdd}
 + 25u {vdd} 25.01u 0 29.2u 0 29.21u {vdd} 30u {vdd} 30.01u 0 34.9u 0 34.91u {vdd}
 + 35u {vdd} 35.01u 0 39.2u 0 39.21u {vdd} 40u {vdd} 40.01u 0 44.9u 0 44.91u {vdd}
 + 50u {vdd} 50.01u 0 54.2u 0 54.21u {vdd} 55u {vdd} 55.01u 0 59.9u 0 59.91u {vdd})
-rrs rs_s rs_n {rclk}
+rrs rs_s rs_n {rline}
 
 * second row
 vtwo_s2n two_s2n_s 0 pwl(0 0 2u 0 2.01u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd} 15u {vdd} 15.01u 0 17u 0 17.01u {vdd}
 + 25u {vdd} 25.01u 0 27u 0 27.01u {vdd} 35u {vdd} 35.01u 0 37u 0 37.01u {vdd} 46.8u {vdd} 46.81u 0
 + 52u 0 52.01u {vdd} 61.8u {vdd} 61.81u 0)
-rtwo_s2n two_s2n_s two_s2_n {rclk}
+rtwo_s2n two_s2n_s two_s2_n {rline}
 vtwo_s2 two_s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 5u 0 5.01u {vdd} 7u {vdd} 7.01u 0 15u 0 15.01u {vdd} 17u {vdd} 17.01u 0
 + 25u 0 25.01u {vdd} 27u {vdd} 27.01u 0 35u 0 35.01u {vdd} 37u {vdd} 37.01u 0 46.8u 0 46.81u {vdd}
 + 52u {vdd} 52.01u 0 61.8u 0 61.81u {vdd})
-rtwo_s2 two_s2_s two_s2 {rclk}
+rtwo_s2 two_s2_s two_s2 {rline}
 vtwo_rs two_rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd} 15u {vdd} 15.01u 0 19.2u 0 19.21u {vdd}
 + 35u {vdd} 35.01u 0 39.2u 0 39.21u {vdd} 45u {vdd} 45.01u 0 49.9u 0 49.91u {vdd}
 + 50u {vdd} 50.01u 0 54.2u 0 54.21u {vdd} 60u {vdd} 60.01u 0 64.9u 0 64.91u {vdd})
-rtwo_rs two_rs_s two_rs_n {rclk}
+rtwo_rs two_rs_s two_rs_n {rline}
 
 * the other rows
 vrows_s2n rows_s2n_s 0 pwl(0 0 2u 0 2.01u {vdd} 5u {vdd} 5.01u 0 7u 0 7.01u {vdd} 15u {vdd} 15.01u 0 17u 0 17.01u {vdd}
 + 25u {vdd} 25.01u 0 27u 0 27.01u {vdd} 35u {vdd} 35.01u 0 37u 0 37.01u {vdd} 50u {vdd} 50.01u 0 52u 0 52.01u {vdd})
-rrows_s2n rows_s2n_s rows_s2_n {rclk}
+rrows_s2n rows_s2n_s rows_s2_n {rline}
 vrows_s2 rows_s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 5u 0 5.01u {vdd} 7u {vdd} 7.01u 0 15u 0 15.01u {vdd} 17u {vdd} 17.01u 0
 + 25u 0 25.01u {vdd} 27u {vdd} 27.01u 0 35u 0 35.01u {vdd} 37u {vdd} 37.01u 0 50u 0 50.01u {vdd} 52u {vdd} 52.01u 0)
-rrows_s2 rows_s2_s rows_s2 {rclk}
+rrows_s2 rows_s2_s rows_s2 {rline}
 vrows_rs rows_rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd} 15u {vdd} 15.01u 0 19.2u 0 19.21u {vdd}
 + 35u {vdd} 35.01u 0 39.2u 0 39.21u {vdd} 50u {vdd} 50.01u 0 54.2u 0 54.21u {vdd})
-rrows_rs rows_rs_s rows_rs_n {rclk}
+rrows_rs rows_rs_s rows_rs_n {rline}
 
 * column clocks, the stage held in reset through each global sample
 vphr phr_s 0 pwl(0 {vdd} 11.7u {vdd} 11.71u 0 15u 0 15.01u {vdd} 21.7u {vdd} 21.71u 0 25u 0 25.01u {vdd}
 + 31.7u {vdd} 31.71u 0 35u 0 35.01u {vdd} 41.7u {vdd} 41.71u 0 45u 0 45.01u {vdd} 46.7u {vdd} 46.71u 0
 + 50u 0 50.01u {vdd} 56.7u {vdd} 56.71u 0 60u 0 60.01u {vdd} 61.7u {vdd} 61.71u 0)
-rphr phr_s ph_rst {rclk}
+rphr phr_s ph_rst {rline}
 vpha pha_s 0 pwl(0 0 11.8u 0 11.81u {vdd} 14.9u {vdd} 14.91u 0 21.8u 0 21.81u {vdd} 24.9u {vdd} 24.91u 0
 + 31.8u 0 31.81u {vdd} 34.9u {vdd} 34.91u 0 41.8u 0 41.81u {vdd} 44.9u {vdd} 44.91u 0 46.8u 0 46.81u {vdd}
 + 49.9u {vdd} 49.91u 0 56.8u 0 56.81u {vdd} 59.9u {vdd} 59.91u 0 61.8u 0 61.81u {vdd} 64.9u {vdd} 64.91u 0)
-rpha pha_s ph_amp {rclk}
+rpha pha_s ph_amp {rline}
 
 * photodiode transfers, 2.2 to 3.2 us into each global sample; the other columns hold the same image
 ipd fd 0 pwl(0 0 27.2u 0 27.21u {qbright/1u} 28.2u {qbright/1u} 28.21u 0

@@ -3,7 +3,7 @@
 
 .include array.spice
 
-.param others=1023 rows=1023 code=63 rest_code=32 qrest=0 qfull=2.15f rclk=1k rline=1
+.param others=1023 rows=1023 code=63 rest_code=32 qrest=0 qfull=2.15f rclk=1k rline={rclk/1024}
 .param tg1=1u tp1=6u tr1=11u tg2=16u tp2=21u tr2=26u
 
 * supplies, settled; the other columns on their own source

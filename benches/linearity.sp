@@ -2,7 +2,7 @@
 
 .include array.spice
 
-.param qstep=0.36f rows=1023 columns=1023 rclk=1k
+.param qstep=0.36f rows=1023 columns=1023 rclk=1k rline={rclk/1024}
 
 * supplies, settled
 vvdda vdda 0 {vdd}
@@ -13,30 +13,31 @@ vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin 10u
 
 * frame of 10 us: global sample, then the row read from 5 us; the column stage held in reset through the global sample
+* lines across the array are driven through 1 kohm for each column in parallel
 vrst rst_s 0 pulse({vdd} 0 1u 10n 10n 3.19u 10u)
-rrst rst_s rst {rclk}
+rrst rst_s rst {rline}
 vpc pc_s 0 pulse(0 {vdd} 0 10n 10n 4.09u 10u)
-rpc pc_s pc_en {rclk}
+rpc pc_s pc_en {rline}
 vs1 s1_s 0 pulse({vdd} 0 0 10n 10n 3.99u 10u)
-rs1 s1_s s1_n {rclk}
+rs1 s1_s s1_n {rline}
 vs2n s2n_s 0 pulse(0 {vdd} 2u 10n 10n 4.79u 10u)
-rs2n s2n_s s2_n {rclk}
+rs2n s2n_s s2_n {rline}
 vs2 s2_s 0 pulse({vdd} 0 2u 10n 10n 4.79u 10u)
-rs2 s2_s s2 {rclk}
+rs2 s2_s s2 {rline}
 vrs rs_s 0 pwl(0 {vdd} 10n 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 9.9u 0 9.91u {vdd} 10u {vdd} r=0)
-rrs rs_s rs_n {rclk}
+rrs rs_s rs_n {rline}
 
 * the other rows: the global sample only
 vrows_s2n rows_s2n_s 0 pulse({vdd} 0 0 10n 10n 1.99u 10u)
-rrows_s2n rows_s2n_s rows_s2_n {rclk}
+rrows_s2n rows_s2n_s rows_s2_n {rline}
 vrows_s2 rows_s2_s 0 pulse(0 {vdd} 0 10n 10n 1.99u 10u)
-rrows_s2 rows_s2_s rows_s2 {rclk}
+rrows_s2 rows_s2_s rows_s2 {rline}
 vrows_rs rows_rs_s 0 pulse({vdd} 0 0 10n 10n 4.19u 10u)
-rrows_rs rows_rs_s rows_rs_n {rclk}
+rrows_rs rows_rs_s rows_rs_n {rline}
 vphr phr_s 0 pulse(0 {vdd} 0 10n 10n 6.68u 10u)
-rphr phr_s ph_rst {rclk}
+rphr phr_s ph_rst {rline}
 vpha pha_s 0 pulse(0 {vdd} 6.8u 10n 10n 3.09u 10u)
-rpha pha_s ph_amp {rclk}
+rpha pha_s ph_amp {rline}
 
 * photodiode transfer, one step more charge each frame, the same image in every pixel
 ipd fd 0 pwl(0 0 2.2u 0 2.21u {0*qstep/1u} 3.2u {0*qstep/1u} 3.21u 0 12.2u 0 12.21u {1*qstep/1u} 13.2u {1*qstep/1u} 13.21u 0

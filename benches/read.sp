@@ -7,7 +7,7 @@
 .param tramp=2u trelease=2u
 .param tdg=55u tdr=60u tbg=65u tbr=70u tend=75u
 .param qdark=0 qbright=1.6f rows=1023 columns=1023
-.param rclk=1k
+.param rclk=1k rline={rclk/1024}
 
 * supplies and bias current; the column, array_bias and the other columns on their own sources
 vvdda vdda_s 0 pwl(0 0 {tramp} {vdd})
@@ -21,40 +21,41 @@ rvddd vddd_s vddd 1
 vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin pwl(0 0 {tramp} 10u)
 
-* global clocks of the pixels, through the timing generator's output resistance
+* global clocks of the pixels
+* lines across the array are driven through 1 kohm for each column in parallel
 vrst rst_s 0 pwl(0 0 {tramp} {vdd} {tdg+1u} {vdd} {tdg+1.01u} 0 {tdg+4.2u} 0 {tdg+4.21u} {vdd}
 + {tbg+1u} {vdd} {tbg+1.01u} 0 {tbg+4.2u} 0 {tbg+4.21u} {vdd})
-rrst rst_s rst {rclk}
+rrst rst_s rst {rline}
 vpc pc_s 0 pwl(0 0 {tdg} 0 {tdg+10n} {vdd} {tdg+4.1u} {vdd} {tdg+4.11u} 0
 + {tbg} 0 {tbg+10n} {vdd} {tbg+4.1u} {vdd} {tbg+4.11u} 0)
-rpc pc_s pc_en {rclk}
+rpc pc_s pc_en {rline}
 vs1 s1_s 0 pwl(0 0 {tramp} {vdd} {tdg} {vdd} {tdg+10n} 0 {tdg+4u} 0 {tdg+4.01u} {vdd}
 + {tbg} {vdd} {tbg+10n} 0 {tbg+4u} 0 {tbg+4.01u} {vdd})
-rs1 s1_s s1_n {rclk}
+rs1 s1_s s1_n {rline}
 
 * row lines of the read row: every row together in the global sample, then this row alone in its read
 vs2n s2n_s 0 pwl(0 0 {tramp} {vdd} {tdg} {vdd} {tdg+10n} 0 {tdg+2u} 0 {tdg+2.01u} {vdd}
 + {tdr+1.8u} {vdd} {tdr+1.81u} 0 {tbg+2u} 0 {tbg+2.01u} {vdd} {tbr+1.8u} {vdd} {tbr+1.81u} 0)
-rs2n s2n_s s2_n {rclk}
+rs2n s2n_s s2_n {rline}
 vs2 s2_s 0 pwl(0 0 {tdg} 0 {tdg+10n} {vdd} {tdg+2u} {vdd} {tdg+2.01u} 0
 + {tdr+1.8u} 0 {tdr+1.81u} {vdd} {tbg+2u} {vdd} {tbg+2.01u} 0 {tbr+1.8u} 0 {tbr+1.81u} {vdd})
-rs2 s2_s s2 {rclk}
+rs2 s2_s s2 {rline}
 vrs rs_s 0 pwl(0 0 {tramp} {vdd} {tdg} {vdd} {tdg+10n} 0 {tdg+4.2u} 0 {tdg+4.21u} {vdd}
 + {tdr} {vdd} {tdr+10n} 0 {tdr+4.9u} 0 {tdr+4.91u} {vdd}
 + {tbg} {vdd} {tbg+10n} 0 {tbg+4.2u} 0 {tbg+4.21u} {vdd}
 + {tbr} {vdd} {tbr+10n} 0 {tbr+4.9u} 0 {tbr+4.91u} {vdd})
-rrs rs_s rs_n {rclk}
+rrs rs_s rs_n {rline}
 
 * row lines of the other rows: the global sample only
 vrows_s2n rows_s2n_s 0 pwl(0 0 {tramp} {vdd} {tdg} {vdd} {tdg+10n} 0 {tdg+2u} 0 {tdg+2.01u} {vdd}
 + {tbg} {vdd} {tbg+10n} 0 {tbg+2u} 0 {tbg+2.01u} {vdd})
-rrows_s2n rows_s2n_s rows_s2_n {rclk}
+rrows_s2n rows_s2n_s rows_s2_n {rline}
 vrows_s2 rows_s2_s 0 pwl(0 0 {tdg} 0 {tdg+10n} {vdd} {tdg+2u} {vdd} {tdg+2.01u} 0
 + {tbg} 0 {tbg+10n} {vdd} {tbg+2u} {vdd} {tbg+2.01u} 0)
-rrows_s2 rows_s2_s rows_s2 {rclk}
+rrows_s2 rows_s2_s rows_s2 {rline}
 vrows_rs rows_rs_s 0 pwl(0 0 {tramp} {vdd} {tdg} {vdd} {tdg+10n} 0 {tdg+4.2u} 0 {tdg+4.21u} {vdd}
 + {tbg} {vdd} {tbg+10n} 0 {tbg+4.2u} 0 {tbg+4.21u} {vdd})
-rrows_rs rows_rs_s rows_rs_n {rclk}
+rrows_rs rows_rs_s rows_rs_n {rline}
 
 * column clocks on the 5 us row grid from 5 us, held in reset through each global sample
 vphr phr_s 0 pwl(0 0 5u 0 5.01u {vdd} 6.69u {vdd} 6.7u 0 10u 0 10.01u {vdd} 11.69u {vdd} 11.7u 0 15u 0 15.01u {vdd}
@@ -62,13 +63,13 @@ vphr phr_s 0 pwl(0 0 5u 0 5.01u {vdd} 6.69u {vdd} 6.7u 0 10u 0 10.01u {vdd} 11.6
 + 31.69u {vdd} 31.7u 0 35u 0 35.01u {vdd} 36.69u {vdd} 36.7u 0 40u 0 40.01u {vdd} 41.69u {vdd} 41.7u 0 45u 0 45.01u {vdd}
 + 46.69u {vdd} 46.7u 0 50u 0 50.01u {vdd} 51.69u {vdd} 51.7u 0 55u 0 55.01u {vdd} 61.69u {vdd} 61.7u 0 65u 0 65.01u {vdd}
 + 71.69u {vdd} 71.7u 0)
-rphr phr_s ph_rst {rclk}
+rphr phr_s ph_rst {rline}
 vpha pha_s 0 pwl(0 0 6.8u 0 6.81u {vdd} 9.9u {vdd} 9.91u 0 11.8u 0 11.81u {vdd} 14.9u {vdd} 14.91u 0 16.8u 0 16.81u {vdd}
 + 19.9u {vdd} 19.91u 0 21.8u 0 21.81u {vdd} 24.9u {vdd} 24.91u 0 26.8u 0 26.81u {vdd} 29.9u {vdd} 29.91u 0 31.8u 0
 + 31.81u {vdd} 34.9u {vdd} 34.91u 0 36.8u 0 36.81u {vdd} 39.9u {vdd} 39.91u 0 41.8u 0 41.81u {vdd} 44.9u {vdd} 44.91u 0
 + 46.8u 0 46.81u {vdd} 49.9u {vdd} 49.91u 0 51.8u 0 51.81u {vdd} 54.9u {vdd} 54.91u 0 61.8u 0 61.81u {vdd} 64.9u {vdd}
 + 64.91u 0 71.8u 0 71.81u {vdd} 74.9u {vdd} 74.91u 0)
-rpha pha_s ph_amp {rclk}
+rpha pha_s ph_amp {rline}
 
 * photodiode transfer, 2.2 to 3.2 us into the global sample, the same image in every pixel
 ipd fd 0 pwl(0 0 {tdg+2.2u} 0 {tdg+2.21u} {qdark/1u} {tdg+3.2u} {qdark/1u} {tdg+3.21u} 0

@@ -2,7 +2,7 @@
 
 .include array.spice
 
-.param tlong=0 qfull=2.15f rows=1023 columns=1023 rclk=1k
+.param tlong=0 qfull=2.15f rows=1023 columns=1023 rclk=1k rline={rclk/1024}
 
 * supplies, settled
 vvdda vdda 0 {vdd}
@@ -13,35 +13,36 @@ vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin 10u
 
 * global sample, 0 to 5 us, a full-scale transfer in every pixel
+* lines across the array are driven through 1 kohm for each column in parallel
 vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 4.2u 0 4.21u {vdd})
-rrst rst_s rst {rclk}
+rrst rst_s rst {rline}
 vpc pc_s 0 pwl(0 0 10n {vdd} 4.1u {vdd} 4.11u 0)
-rpc pc_s pc_en {rclk}
+rpc pc_s pc_en {rline}
 vs1 s1_s 0 pwl(0 0 4u 0 4.01u {vdd})
-rs1 s1_s s1_n {rclk}
+rs1 s1_s s1_n {rline}
 ipd fd 0 pwl(0 0 2.2u 0 2.21u {qfull/1u} 3.2u {qfull/1u} 3.21u 0)
 ipd_rows fd_rows 0 pwl(0 0 2.2u 0 2.21u {rows*qfull/1u} 3.2u {rows*qfull/1u} 3.21u 0)
 ipd_rest fd_rest 0 pwl(0 0 2.2u 0 2.21u {columns*qfull/1u} 3.2u {columns*qfull/1u} 3.21u 0)
 
 * the other rows: the global sample only
 vrows_s2n rows_s2n_s 0 pwl(0 0 2u 0 2.01u {vdd})
-rrows_s2n rows_s2n_s rows_s2_n {rclk}
+rrows_s2n rows_s2n_s rows_s2_n {rline}
 vrows_s2 rows_s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
-rrows_s2 rows_s2_s rows_s2 {rclk}
+rrows_s2 rows_s2_s rows_s2 {rline}
 vrows_rs rows_rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd})
-rrows_rs rows_rs_s rows_rs_n {rclk}
+rrows_rs rows_rs_s rows_rs_n {rline}
 
 * the measured row from 5 us; tlong lengthens its reset phase and its amplify phase
 vs2n s2n_s 0 pwl(0 0 2u 0 2.01u {vdd} {6.8u+tlong} {vdd} {6.81u+tlong} 0)
-rs2n s2n_s s2_n {rclk}
+rs2n s2n_s s2_n {rline}
 vs2 s2_s 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 {6.8u+tlong} 0 {6.81u+tlong} {vdd})
-rs2 s2_s s2 {rclk}
+rs2 s2_s s2 {rline}
 vrs rs_s 0 pwl(0 0 4.2u 0 4.21u {vdd} 5u {vdd} 5.01u 0 {9.9u+2*tlong} 0 {9.91u+2*tlong} {vdd})
-rrs rs_s rs_n {rclk}
+rrs rs_s rs_n {rline}
 vphr phr_s 0 pwl(0 {vdd} {6.69u+tlong} {vdd} {6.7u+tlong} 0)
-rphr phr_s ph_rst {rclk}
+rphr phr_s ph_rst {rline}
 vpha pha_s 0 pwl(0 0 {6.8u+tlong} 0 {6.81u+tlong} {vdd} {9.9u+2*tlong} {vdd} {9.91u+2*tlong} 0)
-rpha pha_s ph_amp {rclk}
+rpha pha_s ph_amp {rline}
 
 * trim code held at mid-range in every column, comparators off
 vcode5 trim_l5 0 {vddd}

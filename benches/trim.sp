@@ -4,7 +4,7 @@
 .include logic.spice
 .include ../spice/dbuf.spice
 
-.param tramp=2u trelease=2u rclk=1k
+.param tramp=2u trelease=2u rclk=1k rline={rclk/1024}
 .param tfirst=25u tcheck=55u tend=60u
 
 * supplies and bias current
@@ -20,26 +20,27 @@ vbsup bsup 0 {vdd + 1}
 ibias bsup ibias_pin pwl(0 0 {tramp} 10u)
 
 * every pixel held in reset with its row deselected
+* lines across the array are driven through 1 kohm for each column in parallel
 vhigh high_s 0 pwl(0 0 {tramp} {vdd})
 vlow low_s 0 0
-rrst high_s rst {rclk}
-rpc low_s pc_en {rclk}
-rs1 high_s s1_n {rclk}
-rs2n high_s s2_n {rclk}
-rs2 low_s s2 {rclk}
-rrs high_s rs_n {rclk}
-rrows_s2n high_s rows_s2_n {rclk}
-rrows_s2 low_s rows_s2 {rclk}
-rrows_rs high_s rows_rs_n {rclk}
+rrst high_s rst {rline}
+rpc low_s pc_en {rline}
+rs1 high_s s1_n {rline}
+rs2n high_s s2_n {rline}
+rs2 low_s s2 {rline}
+rrs high_s rs_n {rline}
+rrows_s2n high_s rows_s2_n {rline}
+rrows_s2 low_s rows_s2 {rline}
+rrows_rs high_s rows_rs_n {rline}
 ipd fd 0 0
 ipd_rows fd_rows 0 0
 ipd_rest fd_rest 0 0
 
 * column clocks on the 5 us row grid from 5 us
 vphr phr_s 0 pulse(0 {vdd} 5u 10n 10n 1.69u 5u)
-rphr phr_s ph_rst {rclk}
+rphr phr_s ph_rst {rline}
 vpha pha_s 0 pulse(0 {vdd} 6.8u 10n 10n 3.09u 5u)
-rpha pha_s ph_amp {rclk}
+rpha pha_s ph_amp {rline}
 
 * calibration logic, every column's from the same supply ramp
 vrstn rstn_s 0 pwl(0 0 {trelease} 0 {trelease+10n} {vddd})
