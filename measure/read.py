@@ -17,7 +17,7 @@ FULL_SWING = 0.6
 COLUMNS = 1024
 
 RAW = ["fd_rst_b", "fd_sig_b", "sf1_rst_b", "sf1_sig_b", "fd_rst_d", "fd_sig_d", "g2_shr_b", "g2_shs_b",
-       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "idda_bias", "cal_read",
+       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "idda_bias", "cal_read", "out_desel", "vref_desel",
        *[f"trim{k}" for k in range(6)]]
 
 
@@ -43,6 +43,7 @@ def figures(raw, vdd):
         output = raw[f"out_shs_{frame}"] - raw[f"vref_shs_{frame}"]
         errors[frame] = abs(output - ideal(gsf1, gsf2, swing)) / full_scale * 100
     dark = raw["out_shs_d"] - raw["vref_shs_d"]
+    deselected = raw["out_desel"] - raw["vref_desel"]
     return {
         "error_pct": max(errors.values()),
         "error_dark_pct": errors["d"],
@@ -52,6 +53,9 @@ def figures(raw, vdd):
         "fs_v": full_scale,
         "bright_swing_v": raw["fd_rst_b"] - raw["fd_sig_b"],
         "dark_offset_mv": dark / GCOL * 1e3,
+        # the column's offset left by the trim, from a deselected row, and the pixel's own part of the dark read
+        "trimmed_offset_mv": deselected / GCOL * 1e3,
+        "pixel_offset_mv": (dark - deselected) / GCOL * 1e3,
         # the column's own supply and its share of array_bias
         "idd_row_ua": (abs(raw["idda_row"]) + abs(raw["idda_bias"]) / COLUMNS) * 1e6,
         "trim_code": sum(1 << k for k in range(6) if raw[f"trim{k}"] > vdd / 2),

@@ -4,7 +4,7 @@ from measure.common import MeasureError, values
 from measure.read import RAW, figures
 
 
-def chain(swing_bright=0.5, gsf1=0.85, gsf2=0.9, offset=0.0, dark_offset=0.0):
+def chain(swing_bright=0.5, gsf1=0.85, gsf2=0.9, offset=0.0, dark_offset=0.0, column_offset=0.0):
     """Raw measures of an exact chain: OUT - VREF = -4 x 0.5 x Gsf2 x Gsf1 x (Vsig - Vrst) + offset."""
     raw = {name: 0.0 for name in RAW}
     raw.update(fd_rst_b=2.9, fd_sig_b=2.9 - swing_bright, fd_rst_d=2.9, fd_sig_d=2.9)
@@ -12,7 +12,8 @@ def chain(swing_bright=0.5, gsf1=0.85, gsf2=0.9, offset=0.0, dark_offset=0.0):
     raw.update(g2_shr_b=2.4, g2_shs_b=2.4 - 0.5 * gsf1 * swing_bright)
     raw.update(col_shr_b=2.0, col_shs_b=2.0 - gsf2 * 0.5 * gsf1 * swing_bright)
     raw.update(vref_shs_b=1.0, out_shs_b=1.0 + 4 * 0.5 * gsf2 * gsf1 * swing_bright + offset)
-    raw.update(vref_shs_d=1.0, out_shs_d=1.0 + dark_offset, idda_row=-40e-6, idda_bias=-2.048e-3, cal_read=0.0)
+    raw.update(vref_shs_d=1.0, out_shs_d=1.0 + dark_offset, idda_row=-40e-6, idda_bias=-2.048e-3, cal_read=0.0,
+               out_desel=1.0 + column_offset, vref_desel=1.0)
     raw.update(trim0=3.3, trim1=0.0, trim2=3.3, trim3=0.0, trim4=0.0, trim5=3.3)
     return raw
 
@@ -67,3 +68,10 @@ def test_missing_and_garbled_lines_fail():
         values(text.replace("fd_rst_b", "fd_rest_b"), RAW)
     with pytest.raises(MeasureError):
         values(text.replace("fd_rst_b = 2.9", "fd_rst_b = 2.9.1"), RAW)
+
+
+def test_the_dark_read_splits_into_the_column_and_the_pixel_offsets():
+    result = figures(chain(dark_offset=-0.006, column_offset=-0.002), 3.3)
+    assert result["trimmed_offset_mv"] == pytest.approx(0.5)
+    assert result["pixel_offset_mv"] == pytest.approx(1.0)
+    assert result["dark_offset_mv"] == pytest.approx(1.5)
