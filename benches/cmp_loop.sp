@@ -24,8 +24,9 @@ xbias vdda 0 vbn vbnc pc_en pc ib_ota en ib_cmp vref vtl vtm vth bias
 rcol col vdda 1k
 rota ib_ota vdda 1k
 
-* the auto-zero feedback switch drives FB (x) and the preamp gate INN (y) is its only load; the comparator joins them.
-xpreamp vdda 0 vref vref ib_cmp en az second fb inn cmp_preamp
+* the loop stage's feedback switch drives FB (x) and its gate INN (y) is its only load; the comparator joins them.
+* the second gate closes on MIRROR as in the comparator.
+xpreamp vdda 0 vref vref ib_cmp en az second fb inn gate_ref gate_ref cmp_preamp
 vprobe_az fb inn dc 0 ac 1
 iprobe_az 0 fb dc 0 ac 0
 

@@ -42,9 +42,17 @@ def main(corner):
     gain = 1 / (1 / pair_point["gain"] + 1 / load_point["gain"])
     rows.append(("preamp gain estimate", round(gain), "", "gm/gds of pair and load in parallel"))
 
+    # front stage: the same pair and tail; each load is four diode units of 0.42/4 at gm/id near 8 and three
+    # cross-coupled units, so only one unit's conductance is left
+    unit = tail_current / 2 / 7
+    front_gain = 14 * tail_current / 2 / (8 * (4 - 3) * unit)
+    rows.append(("xm_front_diode_*, xm_front_cross_*", "1.68 / 1.26", 4.0,
+                 f"{unit * 1e9:.0f} nA a unit, front gain about {front_gain:.0f}"))
+    rows.append(("xm_rest_source, xm_rest_diode", "0.42 / 0.42", "1 / 4", "REST near vref for the front gates"))
+
     # input capacitor: an uncancelled 0.4 fC of switch charge must stay near 2 mV
     input_cap = mim(10)
-    rows.append(("xc_in", "10 x 10", "", f"{input_cap * 1e15:.0f} fF"))
+    rows.append(("xc_in, xc_ref, xc_mid, xc_mid_ref, xc_mirror", "10 x 10", "", f"{input_cap * 1e15:.0f} fF each"))
     hold_cap = mim(7)
     rows.append(("xc_hold, xc_balance", "7 x 7", "", f"{hold_cap * 1e15:.0f} fF each"))
 
