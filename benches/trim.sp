@@ -65,6 +65,18 @@ set num_threads=1
 save v(out) v(vref) v(xcol.vtm) v(xcol.cal) v(xcol.t0) v(xcol.t1) v(xcol.t2) v(xcol.t3) v(xcol.t4) v(xcol.t5)
 tran 5n 60u 0 20n
 
+* OUT - VREF at SHS of the six decision rows, in mV
+let strobe = 1
+while strobe <= 6
+  let at = 29.85e-6 + 5e-6 * (strobe - 1)
+  meas tran strobe_out find v(out) at=$&at
+  meas tran strobe_vref find v(vref) at=$&at
+  let strobe_mv = 1e3 * (strobe_out - strobe_vref)
+  echo "strobe{$&strobe}_mv = $&strobe_mv"
+  unlet strobe_out strobe_vref
+  let strobe = strobe + 1
+end
+
 * first two decision rows, and the deselected row after calibration
 meas tran out_first find v(out) at=29.85u
 meas tran vref_first find v(vref) at=29.85u

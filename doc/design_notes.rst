@@ -97,8 +97,61 @@ Comparator and level shifters
 
 Regenerative latch stuck at balance
    A clocked regenerative latch sat at its balance point for tens of ns at the 10 to 20 ns time steps of the
-   whole-column runs, because large implicit steps damp the growth away. The comparator is a preamplifier, a
-   second gain stage and a static latch that holds from LATCH's rising edge.
+   whole-column runs, because large implicit steps damp the growth away. A static latch that held from LATCH's
+   rising edge replaced it for a while (see the next entry). The latch is regenerative again, and the
+   comparator's own bench places a breakpoint every 0.5 ns over each rising edge of LATCH instead.
+
+Static latch flipping with its input held
+   In the static latch the node between the two keeper PMOS floated near 3.5 V while the latch was transparent,
+   and STROBE_N led STROBE by about 1 ns, so the stored bit could change at the strobe (tt, -1.5 mV in). The latch
+   is now a weak cross-coupled pair written through transmission gates while LATCH is low, which regenerates
+   alone from LATCH's rising edge, followed by a hold latch of the same kind that copies it while LATCH is high.
+   Every gate passes between two driven nodes and neither pair is cut from its supplies, so no node floats
+   whatever the skew of the two strobe phases. The cmp_offset bench reads 0 flips at every corner.
+
+Auto-zero release on one gate only
+   With VREF wired to the second gate, the feedback switch's charge landed on the input gate alone and moved the
+   threshold by 1.3 to 1.6 mV at OUT in the column. Auto-zeroing the second gate onto MIRROR, the node where PRE
+   balances, through an equal switch left 3.3 mV between the two gates at tt, because MIRROR carried about 25 fF
+   against 210 fF on PRE. A 206 fF MIM on MIRROR brought it to 1.2 mV, and a 412 fF one only to 1.0 mV, because
+   the high-gain loop on PRE pulls its gate back while the switch turns off and the diode on MIRROR does not.
+   Faster switch edges left it at 1.1 mV. A fully differential front stage now comes first. Its two gates rest
+   on one bias node (REST) through equal switches in auto-zero, so their charge is common mode, and its offset
+   is stored at its output on the input capacitors of the loop stage, whose own release error is divided by
+   the front gain.
+
+Front stage release unequal between its gates
+   The input plate sat behind its switches to INREF while the reference plate was wired to INREF, so the plate
+   impedance at the release differed and the gates moved by -1.3 and -4.3 mV at tt. The reference plate now goes
+   through the same switches, both ends on INREF, and both gates move by the same 2.6 mV.
+
+Release error set by the simulator's tolerance
+   The charge that the release left on the gates changed by up to 2 mV with the maximum time step, and at ff_cold
+   the threshold came out 0.19 mV apart after a high and after a low previous row. Both came from the default
+   reltol of 1e-3, which accepts millivolt errors on a node near 1 V. The cmp_offset bench runs at reltol 1e-5
+   with a breakpoint every 0.5 ns over the release and over each strobe, and both previous rows then give the
+   same node voltages to 10 uV.
+
+Front stage close to latching with mismatch
+   The first front loads, eight diode and seven cross-coupled units of 0.42/2 um, ran in weak inversion, where a
+   few millivolts of threshold mismatch brought the cross-coupled pair near a loop gain of one. In the 30-sample
+   run at tt the threshold moved by up to 1.4 mV between a high and a low previous row, and the worst offset was
+   1.28 mV. The loads are now four diode and three cross-coupled units of 0.42/4 um in strong inversion. Wider
+   units of 0.84/4 um lowered the front gain and raised the offset without mismatch to 0.22 mV at ff_cold, so
+   they were not kept.
+
+Dummy mismatch on the front gates
+   With half-size dummies on the front switches, the next 30-sample run left up to 0.25 mV between the two front
+   gates after the release, and 5 samples exceeded 0.25 mV (worst 0.47 mV). The dummies' own threshold mismatch
+   outweighed the common-mode charge that they removed. Minimum transmission gates without dummies brought the
+   worst sample to 0.28 mV. The input capacitors are now 400 fF (14 x 14 um) in place of 206 fF, which scales the
+   gate step of the release down in proportion.
+
+Loop stage release error at ff_cold
+   The loop stage's two feedback switches leave up to 0.9 mV between its gates at ff_cold, which the front gain
+   of about 8 divides, and the threshold sat 0.16 mV above VREF. A 400 fF capacitor on MIRROR made it 0.22 mV,
+   while one equal to xc_balance on PRE (102 fF) gives 0.09 mV, so MIRROR carries 102 fF. With it the 30-sample
+   run at tt has its worst sample at 0.09 mV and no flips.
 
 Auto-zero switch charge
    An NMOS-only feedback switch left -4.6 mV of offset. A transmission gate with half-size dummies of both types
@@ -184,3 +237,6 @@ sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sig
    * - cmp_loop
      - 1.2 s
      -
+   * - cmp_offset (14 runs of 10 us at reltol 1e-5)
+     - 39 s
+     - 60 s
