@@ -17,7 +17,7 @@ xreplica_pmos replica_pmos replica_pmos VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w
 * the mirror gate is held while PC_EN is high: every column's bus steps at the start of the global sample and
 * kicks VBN and VBNC for about a microsecond, which would move PC between the reset and signal samples
 xhold replica_pmos PC_EN replica_held VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={copies} mult={copies}  $ opens early in PC_EN's rise
-xhold_cap replica_held VDDA sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m={copies} mult={copies}  $ 0.5 pF, 1 mV of switch charge
+xhold_cap replica_held VDDA sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={copies} mult={copies}  $ 0.2 pF, 2.5 mV of switch charge, the same in both samples
 xreplica_source follower_gate replica_held VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.3 l=4 ad=0.667 as=0.667 pd=5.18 ps=5.18 m={copies} mult={copies}
 xreplica_follower follower_gate follower_gate replica_load GND sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}  $ one sixteenth of the follower
 * the pixel's load drain sits near 2 V against the replica's 1.15 V, so the replica is 8 % wider for 1 uA in the pixel
