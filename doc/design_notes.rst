@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was built, with its cause and its fix. Figures
-are from schematic runs in ngspice 45 at the named corner.
+Each entry is a failure met while the column was built and then placed in its array of 1024 rows and 1024
+columns, with its cause and its fix. Figures are from schematic runs in ngspice 45 at the named corner.
 
 Pixel
 -----
@@ -142,7 +142,9 @@ Dark read moved by the row start of every column
    of full scale), so most of what is left still comes from VBN's recovery in array_bias. The same drift is most of a settling error of 0.38 % at tt and 0.80 % at ss_hot in a scratch run
    on the array (a full-scale row against the row held 20 us longer), against 1.85 % and 3.06 % for the
    previous pixel, PC driver and load on the same deck. With one column in place of 1024 the same run settles
-   to 0.003 % at tt and 0.006 % at ss_hot, so the bus itself settles and the rest belongs to array_bias.
+   to 0.003 % at tt and 0.006 % at ss_hot, so the bus itself settles and the rest belongs to array_bias. With
+   the 400 uA master in array_bias the settling row reads 0.0014 % at tt and 0.021 % at ss_hot, and the dark
+   read 0.35 % and 0.52 % (whole sign-off run).
 
 Bus noise of the smaller SF2
    SF2 at 0.42/0.9 um runs at gm/ID 2.8, so the load's noise current reaches the bus through a third of the
@@ -150,9 +152,10 @@ Bus noise of the smaller SF2
    selected SF2 with its gate on a source, the load, array_bias, the lumped rows deselected and the 4 pF bus),
    weighted by the CDS difference over the 3.15 us from SHR to SHS, gives 200 uV rms at the bus against 69 uV
    for the previous SF2, load and bus. SF2 gives 145 uV of it (134 uV of 1/f), the load's mirror 117 uV and
-   array_bias's master 35 uV. The noise bench was not run on this revision, because it is being moved onto
-   the array. Put in place of the previous bus term, the figure would take the recorded 371 uV at ss_hot to
-   about 416 uV, under the 450 uV limit. A larger SF2 would cut this but does not fit in the 4 pF bus.
+   array_bias's master 35 uV. A larger SF2 would cut this but does not fit in the 4 pF bus. The noise bench on
+   the array, with the pixel term of the mode-1 analysis and SF2's measured gain, gives a bus term of 188 uV at
+   tt and 203 uV at ss_hot, and a total of 349 and 366 uV rms (whole sign-off run), so the 350 uV stretch is
+   missed at ss_hot.
 
 Second row read with the other columns idle
    The array bench's other columns first followed only the first row's lines, so the second row was read with
@@ -191,14 +194,17 @@ Bias lines slow after a row start
    by 45 mV. With the master at 80 uA through 5 kohm, VBNC recovered with a time constant of about 1 us, so the PC
    current differed between the reset and signal samples and the load current between SHR and SHS. In the
    crosstalk bench at tt the read in the array was 25 mV lower at OUT than the column's read alone. The master now
-   runs at 400 uA through 1.1 kohm, which left 2.5 mV, and array_bias draws 2.79 mA.
+   runs at 400 uA through 1.1 kohm, which left 2.5 mV, and array_bias draws 2.79 mA. The settle bench on the array
+   showed the same drift: 1.88 % of full scale at tt with the 80 uA master, 0.25 % with the other columns' PC
+   drivers cut off VBN, and 0.0014 % with the 400 uA master and the PC sink off VBN.
 
 Global lines slowed by the other columns' gates
    With every line across the array driven through one 1 kohm resistor, the other columns' switch gates slowed its
    edges (S2_N at 2.94 V and S1_N at 2.71 V 10 ns after their edges, against 3.30 V and 3.06 V alone). The switch
-   charge on C1 and C2 then differed, and the read in the array was 2.5 mV off the column alone at OUT (tt). The
-   crosstalk bench drives these lines through 1 ohm, which stands for 1 kohm in each of the 1024 columns, so that
-   it compares the shared references only. The read bench still drives them through 1 kohm.
+   charge on C1 and C2 then differed, and the read in the array was 2.5 mV off the column alone at OUT (tt). Every
+   bench now drives the lines across the array (RST, S1_N, PC_EN, the row lines and the column clocks) through
+   1 kohm for each of the 1024 columns in parallel, so that an edge does not depend on how many columns a bench
+   holds.
 
 Trim ladder span
    The two ladder legs, drawn as 150 ohm at 5.73/2.55 um, measure 217 ohm at tt because about 72 ohm of each is
@@ -206,10 +212,11 @@ Trim ladder span
    75.5 mV and the LSB 0.50 mV at tt.
 
 Dark read after the bias fix
-   With VBN and VBNC settled before every sample, the read bench at tt gives a dark read of -11.1 mV at OUT
-   (1.23 % of FS) where it gave -0.85 mV (0.14 %) before, with the same trim code (32). The PC line now moves by
-   0.1 mV between the reset and signal samples, against 7.7 mV before. The shift has not been traced yet, and the
-   row still holds.
+   With VBN and VBNC settled before every sample, the read bench at tt gave a dark read of -11.1 mV at OUT
+   (1.23 % of FS) where it gave -0.85 mV (0.14 %) before, with the same trim code (32). The cause was the
+   row-start kick of every column's load cascode on VBNC, found and fixed in the pixel's notes (Dark read moved
+   by the row start of every column). With the smaller cascode and the 400 uA master together, the dark read is
+   0.35 % of FS at tt and 0.52 % at ss_hot.
 
 OTA and CDS network
 -------------------
@@ -319,6 +326,31 @@ Current with EN low
 Whole column
 ------------
 
+Lumped rows and columns that did not scale
+   The other rows and columns were first lumped with mult= on the kit's devices. In the kit's continuous models
+   mult only divides a device's mismatch and leaves its size alone, so an AC run at COL saw 9 fF from the 1023
+   other rows where they give about 9 pF. Every kit device now carries m= and mult= together, so its size and
+   its mismatch both scale, and the stand-ins are the project's own subcircuits with a copies parameter.
+
+PC replica floating in an operating point
+   The PC replica's mirror gate is held on its capacitor while PC_EN is high, so an operating point taken with
+   PC_EN high leaves it where gmin puts it. The settle bench, which began its global sample with PC_EN high,
+   read an FD swing of 0.49 V for 2.15 fC. It now raises PC_EN 10 ns into the transient, and the noise, ota_loop
+   and cmp_loop benches, which need PC on at DC, tie the held gate to the mirror gate through 1 Tohm (noiseless
+   in the noise bench) or 1 Gohm.
+
+Column MIM over the pitch budget
+   The comparator's symmetric front stage (764 um2) and the PC replica's 0.5 pF hold capacitor took the column's
+   MIM to 1,870 um2, against 1,500 um2 for a 10 um column pitch. The OTA's two bias decoupling capacitors are now
+   0.25 pF each and the hold capacitor 0.2 pF (2.5 mV of switch charge, the same in both samples), which gives
+   1,477 um2 (``sizing/mim_area.py``). The noise estimate at tt moved from 348.7 to 349.3 uV rms.
+
+Comparator bench with the whole of the other columns
+   With the other 1023 columns as a scaled column, the comparator's offset bench (14 runs at reltol 1e-5 with
+   0.5 ns steps around its edges) took 298 s of CPU at tt. In calibration rows no row is selected and the rest
+   of the other columns holds still, so the bench now carries their comparators on VREF and their bias on VBN
+   and VBNC, strobed with the comparator under test, which takes 66 s.
+
 Hold droop from the simulator's gmin
    The shared C1/C2 node drifted up by 27 mV/ms at tt, which alone gave 0.40 % of full scale in the settling run.
    Every junction on the held nodes carried exactly ngspice's default gmin (1e-12 S) times its reverse voltage,
@@ -355,11 +387,40 @@ Calibration starting a row late
    The harness first started its clock at the first row, so col_cal left reset only after that row's start and
    the search ran one row late, into the dark frame's global sample. The clock now runs from time zero.
 
+Runs outside CI
+---------------
+
+Crossings of the ranges
+   ``make crossings`` runs each block's shortest bench through ``signoff sim sizing/crossings.toml`` at four
+   corners outside the sign-off set: ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at 3.0 V and -20 C with
+   resistors and capacitors high, and tt at 3.0 V and 85 C. Every row held at every crossing. The worst
+   figures were ota_amplify_pm 89.1 and ota_reset_pm 76.1 degrees (ff, 3.0 V, 85 C), comparator_az_pm
+   100.3 degrees, comparator offset 0.031 mV at OUT with no flip, settling 0.013 % (tt, 3.0 V, 85 C),
+   linearity 0.088 % (tt, 3.0 V, 85 C), global_sample 0.024 %, pc_line 0.039 % and row_isolation 0.068 % of
+   full scale, and crosstalk 0.056 % (ff, 3.0 V, 85 C).
+
+Over-exposed frames
+   ``signoff sim sizing/crossings.toml overexposure --corner C`` reads a full-scale frame, then a frame with FD
+   pulled about 1.4 V below its reset level (5.1 fC) or down to the ground (15 fC), then the full-scale frame
+   again. At tt, ss_cold and ss_hot (85 C) the over-exposed pixel reads bright, 151 to 244 % of full scale with
+   OUT at its upper rail, and the next full-scale frame moves by 0.12 % (tt), 0.18 % (ss_cold) and 0.02 %
+   (ss_hot) of full scale. FD came down to 0.16, 0.06 and 0.20 V with 15 fC.
+
+Pixel mismatch
+   ``make mismatch`` runs the read bench over 30 fixed-seed mismatch samples at tt (93 CPU minutes, 12.4 minutes
+   on 8 cores). The dark read at the bus has a mean of 0.89 mV and a spread (sigma) of 0.22 mV, worst 1.31 mV.
+   The offset left by the trim, read from a deselected row after calibration, has a mean of 0.24 mV, a spread of
+   0.15 mV and a worst of 0.48 mV, and the pixel's own part of the dark read a mean of 0.66 mV and a spread of
+   0.14 mV (pixel fixed-pattern noise). The trim codes span 28 to 34 around a mean of 31.4.
+
 CPU time
 --------
 
-Single-thread CPU time of each bench at tt, schematic, from ``signoff sim`` on the final netlists (the trim
-sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sign-off run's spec check took 215 s on 8 cores.
+User CPU time of each bench at tt, schematic, from one ``signoff sim`` each with eight of them running at once
+on 8 cores (crosstalk and linearity from runs of their own). The whole ``signoff run signoff/column.toml`` of this
+revision took 19 minutes 47 seconds on 8 cores, within the 30 minutes of CI, but 151 CPU minutes against the
+plan's 60. The read and trim benches miss their budgets because the other 1023 columns, one column scaled by
+1023, double the devices that every step solves, and the trim bench runs 33 times (30 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -367,33 +428,33 @@ sample from the 34 runs of one ``signoff sim`` of the trim bench). The whole sig
    * - Bench
      - CPU time
      - Budget
-   * - read (75 us with co-simulation, with the array)
-     - 99 s
-     - 120 s
-   * - array (65 us, then the first 35 us again with the other rows' PC gates off the line)
-     - 43 s
-     - 240 s
-   * - trim, one mismatch sample (60 us with co-simulation; 34 runs took 1208 s)
-     - 36 s
-     - 60 s
+   * - read (80 us with co-simulation)
+     - 139 s
+     - 120 s, missed
+   * - trim, one mismatch sample (60 us with co-simulation)
+     - 128 s
+     - 60 s, missed
    * - linearity (70 us)
-     - 13 s
+     - 25 s
      - 180 s
-   * - settle (10 us and 50 us)
-     - 7.8 s
-     -
-   * - noise (six .noise runs)
-     - 4 s
-     -
-   * - ota_loop
-     - 3 s
-     -
-   * - cmp_loop
-     - 1.2 s
+   * - cmp_offset (14 runs of 10 us at reltol 1e-5)
+     - 66 s
      -
    * - crosstalk (five 30.9 us runs and one of 15.9 us)
      - 70 s
-     - 240 s
-   * - cmp_offset (14 runs of 10 us at reltol 1e-5)
-     - 39 s
-     - 60 s
+     -
+   * - array (65 us, then the first 35 us again with the other rows' PC gates off the line)
+     - 48 s
+     -
+   * - settle (10 us and 50 us)
+     - 22 s
+     -
+   * - noise (seven .noise runs and a DC step)
+     - 21 s
+     -
+   * - ota_loop
+     - 14 s
+     -
+   * - cmp_loop
+     - 3 s
+     -

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through the requirements and the plan by hand from the kit's model cards, ran no simulation, and reported only
-faults they could show. A second review of the plan and the specification followed, again by reading alone.
-Every case below was fixed in the plan or in the design, and no limit was eased. The last column names the test
-or run that covers the case and its state in the first transistor-level cut.
+faults they could show. A second review of the plan and the specification followed, again by reading alone. The
+first transistor-level cut was then reviewed as netlists, benches and waveforms with extra runs (crossings of the
+ranges, an over-exposed frame, up to sixteen pixels on one bus, the comparator alone), and the revised plan for the
+array by hand calculation. Every case below was fixed in the plan or in the design, and no limit was eased. The
+last column names the test or run that covers the case and its state in this revision, with figures from the
+whole ``signoff run signoff/column.toml`` of this revision unless another run is named.
 
 First review
 ------------
@@ -115,7 +118,7 @@ Second review
      - RS_N is held low in the global sample until S2 has opened, so C2 is sampled with SF2 biased as in the
        read. A pixel run showed C2 move by 120 mV at tt with the old timing and 0.24 mV with the new one.
      - The project's row dark_read (``read.error_dark_pct`` at every corner) and ``read.dark_offset_mv``; every
-       bench's global sample holds RS_N low until 2.1 us. With every row selected in the global sample the rows
+       bench's global sample holds RS_N low until S1 has opened and PC is off (4.2 us). With every row selected in the global sample the rows
        share the 10 uA load and each SF2 keeps less channel charge than in its read. The smallest SF2 and a
        cancel device on C1 hold this within the project's row global_sample (array bench, every corner).
    * - R3
@@ -125,3 +128,130 @@ Second review
      - The reference is a second run after the same preceding row, with the reset phase before SHR and the
        amplify phase both 20 us longer.
      - settling.
+
+Review of the first transistor-level cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - A1
+     - The PC line carries every row's PC gate, and a driver sized for one pixel left PC at 1.01 V with 63 rows
+       (2.2 % of full scale at tt) and near 0.27 V with 1023 rows, where SF1 is off.
+     - fatal
+     - column_bias drives the line with a native follower of sixteen replica units, on only while PC_EN is high,
+       its sink a copy of the replica load rather than a mirror of VBN, and the replica's mirror gate held while
+       PC_EN is high. PC_EN rises with the global sample, 2 us before the reset sample.
+     - The project's row pc_line (array bench): 0.11 % of full scale worst (ff_cold) against 0.25 %. PC moves by
+       1 uV or less between the samples. Every bench carries the other rows' PC gates on the line.
+   * - A2
+     - S2 driven as a global clock merges every other row's signal with its reset level at the first read.
+     - fatal
+     - S2_N, S2 and RS_N are row lines, moved in every row together only in the global sample.
+     - The project's row row_isolation (array bench, two real rows with their own lines and frames): 0.078 % of
+       full scale worst (ss_hot) against 0.25 %.
+   * - A3
+     - With every row selected in the global sample the rows share the 10 uA load, and the dark read moves by
+       about -0.34 mV at the bus a doubling of the rows, 1.2 to 1.9 % of full scale at 1024 rows.
+     - serious
+     - SF2 is the smallest native (0.42/0.9 um), and a cancel device on C1 (0.6/0.5 um, off at every sample, its
+       source and drain on COL) takes from C1 the charge that SF2 takes from C2, so both samples shift alike. The
+       1 to 16 row trend (``sizing/rows.py``) confirmed the lumped pixel of the other rows, which every bench
+       carries. The reasons for the choice are in the design notes (Pixel).
+     - The project's row global_sample: 0.049 % of full scale worst (ss_cold) against 0.5 %.
+   * - A4
+     - Per-column references held 31 pF of MIM a column, and shared references took a code-dependent charge, so
+       one column's read depended on the others' images and codes.
+     - serious
+     - array_bias drives VREF, VTL, VTM and VTH once for the array (2.8 mA, 500 pF on each line), and every trim
+       unit has a complement unit switched the other way on a fixed plate, so a column's charge from the
+       references does not depend on its code. The column's MIM is 1,477 um2 (``sizing/mim_area.py``).
+     - The project's row crosstalk (other columns all dark, all bright, at code 0 and at code 63 against the
+       column alone): 0.045 % of full scale worst (tt) against 0.1 %.
+   * - A5
+     - The static latch could flip with its input held, because a node floated while it was transparent.
+     - serious
+     - A cross-coupled latch written through transmission gates while LATCH is low regenerates from LATCH's
+       rising edge, and a hold latch of the same kind keeps the decision. No node floats in any phase. The
+       comparator's bench places steps of 0.5 ns around LATCH's edges.
+     - The project's row comparator_flips (five strobes with the input held 0.1 mV either side of the
+       threshold): 0 at every corner.
+   * - A6
+     - The auto-zero release left the threshold 1.3 to 1.6 mV below VREF at OUT, so the search truncated.
+     - moderate
+     - A fully differential front stage whose two gates auto-zero on one bias node through equal switches into
+       equal capacitors, so the release charge is common mode.
+     - The project's rows comparator_offset (30 samples at tt): 0.16 mV at OUT worst; comparator_offset_corners:
+       0.094 mV worst (ff_cold); both against 0.25 mV. The trim bench prints OUT - VREF at every strobe, and its
+       decisions follow the sign of OUT - VREF at every corner.
+   * - A7
+     - The column stage amplified through the global sample, so OUT railed and VREF was still recovering at the
+       next SHR.
+     - moderate
+     - PH_RST stays high and PH_AMP low for the whole global sample in every bench.
+     - settling: 0.021 % of full scale worst (ss_hot) against 0.2 %.
+   * - A8
+     - The noise estimate took SF2's gain as 1 and C1's spectrum for both samples.
+     - moderate
+     - The pixel term follows the mode-1 analysis of the reference paper on CDS global shutter pixels: the reset
+       level sampled by SF1 on C1 + C2, the signal on C1 alone, kT/C of each, times SF2's gain from the same run.
+       VREF counts as the next stage sees OUT against VREF at SHS, 4 VREF(SHS) - 4 VREF(SHR).
+     - noise: 366 uV rms worst (ss_hot) against 450 uV. noise_stretch (350 uV) is missed at ss_hot and listed in
+       the pending list.
+   * - A9
+     - Once drawn, stray capacitance on INN is a gain error and an offset.
+     - moderate
+     - INN is shielded from OUT and every clock in the drawn stage, and the extracted couplings are reported.
+     - Not covered yet: the CDS stage is not drawn, and its layout stands in the pending list.
+   * - A10
+     - After a saturated frame the soft reset leaves FD low, so the next full-scale frame reads low.
+     - minor
+     - Reported as image lag.
+     - The over-exposure bench, run outside CI (``signoff sim sizing/crossings.toml overexposure``) at tt, ss_cold
+       and ss_hot: an over-exposed pixel reads 151 to 244 % of full scale, and the next full-scale frame moves by
+       0.18 % of full scale at most (ss_cold).
+
+Review of the array revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - B1
+     - In the global sample each of 1024 SF2s runs at about 10 nA, so C2 gives up about 1.2 fC at SHR, 2.3 % of
+       full scale, and a minimum-size SF2 alone still keeps 0.8 %.
+     - serious
+     - As case A3: the smallest SF2 and the cancel device on C1.
+     - global_sample, as case A3.
+   * - B2
+     - RS_N rising while FD floats steps COL and couples into FD and the PC line.
+     - serious
+     - RS_N stays low in every row until S1 has opened and PC is off (4.2 us).
+     - Timing of every bench; global_sample and read_corners.
+   * - B3
+     - The references' charge depends on the code, and plain capacitors standing in for the other columns would
+       pass a crosstalk bench by construction.
+     - moderate
+     - Complement trim units, and the other columns are one column scaled by 1023 (OTA, CDS stage with its code,
+       comparator, load and bias), never plain capacitors.
+     - crosstalk, as case A4.
+   * - B4
+     - Each decision carries about 190 uV rms of noise at the bus, so the worst of 1024 columns gains about 0.5 mV
+       of offset after trim.
+     - moderate
+     - The offset budget carries 0.5 mV of decision noise. The model's 200-sample calibration adds each
+       decision's noise.
+     - Not covered yet: the model is not built, and it stands in the pending list. The noiseless trim bench gives
+       0.45 mV worst over 30 samples (offset_trimmed).

@@ -1,50 +1,81 @@
 # woodshutter column
 
-woodshutter column is the pixel-and-column readout IP of a SKY130 global-shutter machine-vision sensor. One 8T
-voltage-domain pixel drives a 4 pF column bus, which a switched-capacitor CDS stage of gain 4 reads by charge
-sharing with S2 left closed. At power-up a SystemVerilog state machine trims the column offset with a 6-bit
-capacitive array, by binary search on the decisions of an auto-zeroed latch comparator, so that the offset left
-at the bus is a fraction of a millivolt rather than a fixed-pattern term for the camera to correct. The analog
-runs on 5 V devices from 3.0 to 3.6 V and the logic on 1.8 V, from -20 to 85 C. Every block is hand-written
-SPICE on the kit's devices, sized from gm/ID tables generated in ngspice.
+woodshutter column is the pixel-and-column readout IP of a SKY130 global-shutter machine-vision sensor, one column
+of an array of 1024 rows and 1024 columns. One 8T voltage-domain pixel in each row drives a 4 pF column bus, which a
+switched-capacitor CDS stage of gain 4 reads by charge sharing with S2 left closed. At power-up a SystemVerilog
+state machine trims the column offset with a 6-bit capacitive array, by binary search on the decisions of an
+auto-zeroed latch comparator, so that the offset left at the bus is a fraction of a millivolt rather than a
+fixed-pattern term for the camera to correct. The analog runs on 5 V devices from 3.0 to 3.6 V and the logic on
+1.8 V, from -20 to 85 C. Every block is hand-written SPICE on the kit's devices, sized from gm/ID tables generated
+in ngspice.
 
 ```
   pixel (one per row)                                              column (one per column)
 
   VDDA ─ RST ─┐                       VDDA ─ RS (PMOS, drain side)
               FD ─ SF1 ─┬─ S1 ─ C1 ─ S2 ─ C2 ─ SF2 ─┬─ COL (4 pF) ─ Cin ─┬─[ OTA ]─┬─ OUT ─ next stage (1 pF)
-  bench charge┘         PC        S2's dummy        col_load (10 uA)     ├── Cf ───┤
+  bench charge┘         PC   S2's dummy, cancel device  col_load (10 uA) ├── Cf ───┤
                                                                         ├─ reset ─┘
                                                                         └─ trim array (6 bit + half LSB) ← VTL VTM VTH
-  bias: VREF, VTL VTM VTH, the OTA and comparator currents, the PC line
+  column_bias: OTA and comparator currents, the PC driver for 1024 rows
   comparator (OUT against VREF, powered in calibration only) ─ lvl_down ─► col_cal (1.8 V) ─ lvl_up ─► trim, phases
+
+  array_bias (once for the array): VBN, VBNC, VREF and VTL VTM VTH, driven and decoupled for 1024 columns
 ```
+
+Every bench holds the column in its array: array_bias, the column's other 1023 rows as one pixel whose every
+device is scaled by 1023, and the other 1023 columns as one column scaled the same way, each on the shared lines
+(benches/array.spice). Lines across the array are driven through 1 kohm for each column in parallel.
 
 ## Results
 
-Figures of the first transistor-level cut, on schematics with estimated junctions (no layout is extracted yet).
-Each comes from the whole `signoff run signoff/column.toml` of this revision, which ran every bench at tt,
-ss_hot, ss_cold and ff_cold, and the trim bench also over 30 fixed-seed mismatch samples at tt. The worst corner
-is named.
+Figures on schematics with estimated junctions (no layout is extracted yet). Each comes from the whole
+`signoff run signoff/column.toml` of this revision, which ran every bench at tt, ss_hot, ss_cold and ff_cold, the
+trim bench also over 30 fixed-seed mismatch samples at tt and the comparator's offset bench likewise. The worst
+corner is named.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Read error after the power-up trim, worst of a dark and a bright row | 0.81 % of FS (ss_cold); 0.55 % at tt | 2 % | read |
-| Dark read error alone | 0.45 % of FS (ff_cold) | 2 % (own row) | read |
-| Supply current over a row | 35.9 uA at tt | 60 uA | read |
-| Residual offset after trim, worst of 30 samples at tt | 0.80 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
-| Offset before trim, sigma of 30 samples | 0.98 mV at the bus | reported | trim |
-| Residual offset after trim without mismatch | 0.56 mV at the bus (tt) | 2.5 mV (own row) | trim |
-| Trim LSB at the bus | 0.37 (ff_cold) to 0.66 mV (ss_hot) | | trim |
-| Deviation from a straight line over 0 to 0.6 V of FD swing | 0.18 % of FS (ss_cold) | 2 % | linearity |
-| Settling at SHS against the run with both phases 20 us longer | 0.066 % of FS (ss_hot) | 0.2 % | settle |
-| Read noise at the bus, estimate from .noise and kT/C | 371 uV rms (ss_hot) | 450 uV, stretch 350 uV | noise |
-| OTA phase margin, amplify and reset phases | 89.6 and 78.2 degrees (ff_cold) | 60 degrees | ota_loop |
-| Comparator auto-zero loop phase margin | 89.4 degrees (ff_cold) | 60 degrees | cmp_loop |
+| Read error after the power-up trim, worst of a dark and a bright row | 0.52 % of FS (ss_hot); 0.35 % at tt | 2 % | read |
+| Dark read error alone | 0.52 % of FS (ss_hot) | 2 % (own row) | read |
+| Supply current over a row, the column and its share of array_bias | 35.4 uA at tt | 60 uA | read |
+| Residual offset after trim, worst of 30 samples at tt | 0.45 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
+| Offset before trim, sigma of 30 samples | 0.84 mV at the bus | reported | trim |
+| Residual offset after trim without mismatch | 0.43 mV at the bus (ss_cold) | 2.5 mV (own row) | trim |
+| Trim LSB at the bus | 0.37 (ff_cold) to 0.67 mV (ss_hot) | | trim |
+| Deviation from a straight line over 0 to 0.6 V of FD swing | 0.14 % of FS (ss_cold) | 2 % | linearity |
+| Settling at SHS against the run with both phases 20 us longer | 0.021 % of FS (ss_hot) | 0.2 % | settle |
+| Read noise at the bus, estimate from .noise and kT/C | 366 uV rms (ss_hot); 349 uV at tt | 450 uV, stretch 350 uV | noise |
+| OTA phase margin, amplify and reset phases | 89.2 and 77.5 degrees (ff_cold) | 60 degrees | ota_loop |
+| Comparator auto-zero loop phase margin | 99.8 degrees (ff_cold) | 60 degrees | cmp_loop |
+| Comparator threshold against VREF after auto-zero, worst of 30 samples at tt | 0.16 mV at OUT | 0.25 mV (own row) | cmp_offset |
+| Comparator threshold without mismatch | 0.094 mV at OUT (ff_cold) | 0.25 mV (own row) | cmp_offset |
+| Comparator decisions changed with the input held | 0 | 0 (own row) | cmp_offset |
 
-The noise stretch of 350 uV is missed at tt and ss_hot. The model, the logic's bench, reset test and flow, and the
-drawn CDS stage are not built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with
-VREF, the bus, and the trim code that col_cal sets from 25 us to 55 us):
+The noise estimate takes the pixel term from the mode-1 analysis of the reference paper on CDS global shutter
+pixels (reset level sampled on C1 + C2, signal on C1, times SF2's gain measured in the same run) and weights VREF as
+the next stage sees OUT, against VREF at SHS, so VREF counts as 4 VREF(SHS) - 4 VREF(SHR). The 350 uV stretch is
+missed at ss_hot, where the bus term of the smallest SF2 (203 uV) is the largest.
+
+### In the array
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Dark read with every row selected in the global sample against one pixel selected | 0.049 % of FS (ss_cold) | 0.5 % (own row) | array |
+| Read with the other 1023 rows' PC gates on the line against without | 0.11 % of FS (ff_cold) | 0.25 % (own row) | array |
+| Two rows on one bus read in turn, each its own frame | 0.078 % of FS (ss_hot) | 0.25 % (own row) | array |
+| A column's read with the other columns all dark, all bright, at code 0 or at code 63, against alone | 0.045 % of FS (tt) | 0.1 % (own row) | crosstalk |
+| MIM of one column outside the pixel (ota 246, cds 366, comparator 764, column_bias 100 um2) | 1,477 um2 | 1,500 um2 | `python3 sizing/mim_area.py` |
+| MIM of the pixel | 97 um2 | | `python3 sizing/mim_area.py` |
+| array_bias: supply current, and MIM for the whole array | 2.83 mA at tt; 1.04 mm2 | 5 mA | read |
+
+Outside CI, every row also held at the crossings of the ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at
+3.0 V and -20 C with resistors and capacitors high, tt at 3.0 V and 85 C; `make crossings`), an over-exposed pixel
+reads bright with 0.18 % of FS of image lag at most (tt, ss_cold and ss_hot), and the read over 30 mismatch samples
+at tt gives a dark-read spread of 0.22 mV and a spread of 0.15 mV in the offset left by the trim (`make mismatch`).
+The commands and figures are in doc/design_notes.rst. The model, the logic's bench, reset test and flow, and the
+drawn CDS stage are not built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with VREF,
+the bus, and the trim code that col_cal sets from 25 us to 55 us; the dark frame's global sample starts at 60 us):
 
 ![row read at tt](doc/read_tt.png)
 
@@ -60,6 +91,7 @@ make test     # the tests of the measurement code and the calibration logic
 ```
 
 `make sim BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make mismatch` and `make crossings` run the records kept outside CI.
 
 ## Sign-off
 
@@ -73,11 +105,11 @@ the locked limits.
 
 | Folder | Content |
 |---|---|
-| spice/ | one subcircuit a file: pixel, col_load, bias, ota, cds, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level that benches include |
+| spice/ | one subcircuit a file: pixel, col_load, column_bias, array_bias, ota, cds, trim_bit, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level of one column that benches include |
 | rtl/ | col_cal, the power-up calibration logic |
-| benches/ | ngspice decks, one a bench, and the co-simulation harness of col_cal |
+| benches/ | ngspice decks, one a bench; the array around one column, the co-simulation of col_cal and its harness |
 | measure/ | the measurements that the benches' post steps run |
-| sizing/ | the gm/ID table generator and the sizing scripts of each block |
+| sizing/ | the gm/ID table generator, the sizing scripts of each block, the MIM area count, the row trend of the global sample, and the crossing corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the logic, and the planted faults |
 | doc/ | design review, design notes |
