@@ -9,9 +9,7 @@ Full scale is Gcol x C1/(C1+C2) x Gsf2 x Gsf1 x 0.6 V, the followers' gains from
 selected, as in the read bench.
 """
 
-import sys
-
-from .common import MeasureError, emit, log_values
+from .common import MeasureError, post
 from .read import FULL_SWING, GCOL, gain, ideal
 
 READS = ["one_dark", "all_dark", "one_bright", "all_bright", "all_bright_two", "mixed", "mixed_two",
@@ -46,13 +44,5 @@ def figures(raw):
     }
 
 
-def main():
-    for name, value in figures(log_values(RAW)).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"array: {error}")
+    post("array", figures, RAW)

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -62,3 +63,12 @@ def emit(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def post(bench, figures, names):
+    """A bench's post step: the figures of what its deck printed, or an exit naming what was missing."""
+    try:
+        for name, value in figures(log_values(names)).items():
+            emit(name, value)
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")

@@ -5,9 +5,7 @@ swing, from the follower gains of the column alone, as in the read bench. The LS
 at code 0 against code 63, since a set bit lowers OUT.
 """
 
-import sys
-
-from .common import MeasureError, emit, log_values
+from .common import MeasureError, post
 from .read import FULL_SWING, GCOL, gain, ideal
 
 CASES = ("dark", "bright", "code0", "code63")
@@ -48,13 +46,5 @@ def figures(raw):
     return result
 
 
-def main():
-    for name, value in figures(log_values(RAW)).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"crosstalk: {error}")
+    post("crosstalk", figures, RAW)

@@ -4,9 +4,7 @@ Full scale is |OUT - VREF| for 0.6 V of floating-diffusion swing, scaled from th
 is the change of the full-scale read after an over-exposed frame, in % of full scale.
 """
 
-import sys
-
-from .common import MeasureError, emit, log_values
+from .common import MeasureError, post
 
 FULL_SWING = 0.6
 RAW = ["fd_rst0", "fd_sig0", "out0", "vref0", "fd_rst_over", "fd_sig_over", "out_over", "vref_over", "out_after",
@@ -31,13 +29,5 @@ def figures(raw):
     }
 
 
-def main():
-    for name, value in figures(log_values(RAW)).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"overexposure: {error}")
+    post("overexposure", figures, RAW)

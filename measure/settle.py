@@ -5,9 +5,7 @@ A constant error frozen at SHR would stand in a reference taken from the same ro
 reference is a second run in which nothing is cut short.
 """
 
-import sys
-
-from .common import MeasureError, emit, log_values
+from .common import MeasureError, post
 
 FULL_SWING = 0.6
 RAW = ["out_row", "vref_row", "out_long", "vref_long", "fd_rst", "fd_sig"]
@@ -25,13 +23,5 @@ def figures(raw):
     return {"error_pct": abs(error) / full_scale * 100, "error_mv": error * 1e3, "fs_v": full_scale}
 
 
-def main():
-    for name, value in figures(log_values(RAW)).items():
-        emit(name, value)
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"settle: {error}")
+    post("settle", figures, RAW)
