@@ -4,7 +4,8 @@
 .include ../spice/column.spice
 .include ../spice/array_bias.spice
 
-.param bus_side=11.2
+* bus capacitors of the column under test and of the other columns, which every bench shares
+.param bus_side=11.2 rest_bus_side=42.1
 
 .subckt array VDDA VDDA_BIAS VDDA_REST VDDD GND IBIAS FD FD_ROWS FD_REST RST S1_N PC_EN
 + S2_N S2 RS_N ROWS_S2_N ROWS_S2 ROWS_RS_N PH_RST PH_AMP
@@ -28,7 +29,7 @@ xnext OUT GND sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrest VDDA_REST VDDD GND VBN VBNC VREF VTL VTM VTH FD_REST RST S1_N S2_N S2 PC_EN RS_N REST_PC REST_COL PH_RST PH_AMP
 + REST_TRIM_L0 REST_TRIM_L1 REST_TRIM_L2 REST_TRIM_L3 REST_TRIM_L4 REST_TRIM_L5 REST_CAL_L REST_AZ_L REST_LATCH_L REST_CMP
 + REST_OUT column copies={columns}
-xrest_bus REST_COL GND sky130_fd_pr__cap_mim_m3_1 w=42.1 l=42.1 m={columns} mult={columns}  $ with one pixel and cin, 4 pF
+xrest_bus REST_COL GND sky130_fd_pr__cap_mim_m3_1 w={rest_bus_side} l={rest_bus_side} m={columns} mult={columns}  $ with one pixel and cin, 4 pF
 xrest_next REST_OUT GND sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
 
 .ends array

@@ -24,7 +24,7 @@ xrest VDDA_REST VDDD GND VBN VBNC VREF VTL VTM VTH FD_REST RST S1_N S2_N S2 PC_E
 + REST_TRIM_L0 REST_TRIM_L1 REST_TRIM_L2 REST_TRIM_L3 REST_TRIM_L4 REST_TRIM_L5 REST_CAL_L REST_AZ_L REST_LATCH_L REST_CMP
 + REST_OUT column copies={columns}
 xrest_two VDDA_REST GND FD_REST_TWO RST S1_N TWO_S2_N TWO_S2 REST_PC TWO_RS_N REST_COL pixel copies={columns}
-xrest_bus REST_COL GND sky130_fd_pr__cap_mim_m3_1 w=42.1 l=42.1 m={columns} mult={columns}
+xrest_bus REST_COL GND sky130_fd_pr__cap_mim_m3_1 w={rest_bus_side} l={rest_bus_side} m={columns} mult={columns}
 xrest_next REST_OUT GND sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
 
 .ends array_rows

@@ -1,7 +1,7 @@
 * cmp_loop: loop gain of the comparator preamplifier in auto-zero, by Tian's method
 
-.include ../spice/column.spice
-.include ../spice/array_bias.spice
+* array.spice brings the column's blocks, array_bias and the bus sizes that every bench shares
+.include array.spice
 
 .param rclk=1k columns=1023
 
@@ -21,7 +21,7 @@ vlow low_s 0 0
 * the other columns in calibration too: rows deselected, column stage in reset, comparators auto-zeroing
 xrest vdda vddd 0 vbn vbnc vref vtl vtm vth fd_rest high_s low_s high_s low_s low_s high_s pc_rest col_rest high_s low_s
 + low_s low_s low_s low_s low_s vddd vddd vddd low_s cmp_rest out_rest column copies={columns}
-xrest_bus col_rest 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xrest_bus col_rest 0 sky130_fd_pr__cap_mim_m3_1 w={rest_bus_side} l={rest_bus_side} m={columns} mult={columns}
 xrest_next out_rest 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
 
 * bias and references

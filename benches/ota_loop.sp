@@ -1,7 +1,7 @@
 * ota_loop: loop gain of the ota in the amplify and reset phases, by Tian's method at its INN pin
 
-.include ../spice/column.spice
-.include ../spice/array_bias.spice
+* array.spice brings the column's blocks, array_bias and the bus sizes that every bench shares
+.include array.spice
 
 .param rclk=1k rows=1023 columns=1023
 
@@ -49,9 +49,9 @@ xcds_amplify vdda 0 col_amplify inn_amplify out_amplify phr_amplify pha_amplify 
 xrest_amplify vdda vddd_s 0 vbn_amplify vbnc_amplify vref_amplify vtl_amplify vtm_amplify vth_amplify fd_rest_amplify rst s1_n s2_n s2
 + pc_en rs_n pc_rest_amplify col_rest_amplify phr_amplify pha_amplify low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
 + cmp_rest_amplify out_rest_amplify column copies={columns}
-xbus_rest_amplify col_rest_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xbus_rest_amplify col_rest_amplify 0 sky130_fd_pr__cap_mim_m3_1 w={rest_bus_side} l={rest_bus_side} m={columns} mult={columns}
 xnext_rest_amplify out_rest_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
-xbus_amplify col_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
+xbus_amplify col_amplify 0 sky130_fd_pr__cap_mim_m3_1 w={bus_side} l={bus_side}
 xnext_amplify out_amplify 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_amplify inn_amplify inn_ota_amplify dc 0 ac 1
 iprobe_amplify 0 inn_amplify dc 0 ac 0
@@ -75,9 +75,9 @@ xcds_reset vdda 0 col_reset inn_reset out_reset phr_reset pha_reset cal vtl_rese
 xrest_reset vdda vddd_s 0 vbn_reset vbnc_reset vref_reset vtl_reset vtm_reset vth_reset fd_rest_reset rst s1_n s2_n s2
 + pc_en rs_n pc_rest_reset col_rest_reset phr_reset pha_reset low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
 + cmp_rest_reset out_rest_reset column copies={columns}
-xbus_rest_reset col_rest_reset 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 m={columns} mult={columns}
+xbus_rest_reset col_rest_reset 0 sky130_fd_pr__cap_mim_m3_1 w={rest_bus_side} l={rest_bus_side} m={columns} mult={columns}
 xnext_rest_reset out_rest_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m={columns} mult={columns}
-xbus_reset col_reset 0 sky130_fd_pr__cap_mim_m3_1 w=38.0 l=38.0
+xbus_reset col_reset 0 sky130_fd_pr__cap_mim_m3_1 w={bus_side} l={bus_side}
 xnext_reset out_reset 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 vprobe_reset inn_reset inn_ota_reset dc 0 ac 1
 iprobe_reset 0 inn_reset dc 0 ac 0

@@ -351,6 +351,12 @@ Comparator bench with the whole of the other columns
    of the other columns holds still, so the bench now carries their comparators on VREF and their bias on VBN
    and VBNC, strobed with the comparator under test, which takes 66 s.
 
+Loop benches with their own bus sizes
+   The ota_loop and cmp_loop benches, which build the column from its blocks to break the loop at INN, kept bus
+   capacitors of their own (a 2.9 pF bus for the column under test and 4.1 pF a column for the others), so COL's
+   total there was about 6.5 pF rather than the array's 4 pF. Every bench now takes both sizes from
+   benches/array.spice. The amplify-phase margin moved from 89.5 to 90.4 degrees at tt.
+
 Hold droop from the simulator's gmin
    The shared C1/C2 node drifted up by 27 mV/ms at tt, which alone gave 0.40 % of full scale in the settling run.
    Every junction on the held nodes carried exactly ngspice's default gmin (1e-12 S) times its reverse voltage,

@@ -10,7 +10,7 @@ xreference_cascode reference_gate reference_cascode_gate reference GND sky130_fd
 xpmos_sink pmos_cascode reference_gate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.45 l=2 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 m=8 mult=8
 xpmos_sink_cascode pmos_diode reference_cascode_gate pmos_cascode GND sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=8 mult=8
 xpmos_diode pmos_diode pmos_diode VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 m=4 mult=4  $ 2.5 uA unit at gm/id 8
-* the mirrors below carry about 2.4 mA, so the reference's noise is filtered off their gates
+* the mirrors below carry about 2.7 mA, so the reference's noise is filtered off their gates
 xgate_filter pmos_diode pmos_gate GND sky130_fd_pr__res_high_po w=0.35 l=42.8  $ 40 kohm
 xgate_cap pmos_gate VDDA sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2 mult=2  $ 10 pF, about 1.5 us with the mirror gates
 
