@@ -355,7 +355,8 @@ Loop benches with their own bus sizes
    The ota_loop and cmp_loop benches, which build the column from its blocks to break the loop at INN, kept bus
    capacitors of their own (a 2.9 pF bus for the column under test and 4.1 pF a column for the others), so COL's
    total there was about 6.5 pF rather than the array's 4 pF. Every bench now takes both sizes from
-   benches/array.spice. The amplify-phase margin moved from 89.5 to 90.4 degrees at tt.
+   benches/array.spice. The amplify-phase margin moved from 89.5 to 90.4 degrees at tt, and the worst corner
+   now gives 90.0 and 77.6 degrees in the amplify and reset phases (ff_cold).
 
 Hold droop from the simulator's gmin
    The shared C1/C2 node drifted up by 27 mV/ms at tt, which alone gave 0.40 % of full scale in the settling run.
@@ -400,7 +401,8 @@ Crossings of the ranges
    ``make crossings`` runs each block's shortest bench through ``signoff sim sizing/crossings.toml`` at four
    corners outside the sign-off set: ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at 3.0 V and -20 C with
    resistors and capacitors high, and tt at 3.0 V and 85 C. Every row held at every crossing. The worst
-   figures were ota_amplify_pm 89.1 and ota_reset_pm 76.1 degrees (ff, 3.0 V, 85 C), comparator_az_pm
+   figures were ota_amplify_pm 89.9 and ota_reset_pm 76.1 degrees (ff, 3.0 V, 85 C; run again after the loop
+   benches took the array's bus sizes), comparator_az_pm
    100.3 degrees, comparator offset 0.031 mV at OUT with no flip, settling 0.013 % (tt, 3.0 V, 85 C),
    linearity 0.088 % (tt, 3.0 V, 85 C), global_sample 0.024 %, pc_line 0.039 % and row_isolation 0.068 % of
    full scale, and crosstalk 0.056 % (ff, 3.0 V, 85 C).

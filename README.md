@@ -46,7 +46,7 @@ corner is named.
 | Deviation from a straight line over 0 to 0.6 V of FD swing | 0.14 % of FS (ss_cold) | 2 % | linearity |
 | Settling at SHS against the run with both phases 20 us longer | 0.021 % of FS (ss_hot) | 0.2 % | settle |
 | Read noise at the bus, estimate from .noise and kT/C | 366 uV rms (ss_hot); 349 uV at tt | 450 uV, stretch 350 uV | noise |
-| OTA phase margin, amplify and reset phases | 89.2 and 77.5 degrees (ff_cold) | 60 degrees | ota_loop |
+| OTA phase margin, amplify and reset phases | 90.0 and 77.6 degrees (ff_cold) | 60 degrees | ota_loop |
 | Comparator auto-zero loop phase margin | 99.8 degrees (ff_cold) | 60 degrees | cmp_loop |
 | Comparator threshold against VREF after auto-zero, worst of 30 samples at tt | 0.16 mV at OUT | 0.25 mV (own row) | cmp_offset |
 | Comparator threshold without mismatch | 0.094 mV at OUT (ff_cold) | 0.25 mV (own row) | cmp_offset |
