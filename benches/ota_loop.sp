@@ -44,8 +44,10 @@ xrows_amplify vdda 0 fd_rows_amplify rst s1_n rows_s2_n rows_s2 pc_amplify rows_
 xload_amplify vdda 0 col_amplify vbn_amplify vbnc_amplify col_load
 xbias_amplify vdda 0 vbn_amplify vbnc_amplify pc_en pc_amplify ib_amplify cal ibcmp_amplify column_bias
 xota_amplify vdda 0 vref_amplify inn_ota_amplify out_amplify ib_amplify ota
-xcds_amplify vdda 0 col_amplify inn_amplify out_amplify phr_amplify pha_amplify cal vtl_amplify vtm_amplify vth_amplify
-+ t0 t1 t2 t3 t4 t5 cds
+xlogic_amplify vdda 0 phr_amplify pha_amplify cal t0 t1 t2 t3 t4 t5 phrn_amplify phan_amplify high0_amplify high1_amplify high2_amplify high3_amplify high4_amplify high5_amplify
++ low0_amplify low1_amplify low2_amplify low3_amplify low4_amplify low5_amplify halfm_amplify halfl_amplify cds_logic
+xcds_amplify 0 col_amplify inn_amplify out_amplify phr_amplify phrn_amplify phan_amplify high0_amplify high1_amplify high2_amplify high3_amplify high4_amplify high5_amplify
++ low0_amplify low1_amplify low2_amplify low3_amplify low4_amplify low5_amplify halfm_amplify halfl_amplify vtl_amplify vtm_amplify vth_amplify cds
 xrest_amplify vdda vddd_s 0 vbn_amplify vbnc_amplify vref_amplify vtl_amplify vtm_amplify vth_amplify fd_rest_amplify rst s1_n s2_n s2
 + pc_en rs_n pc_rest_amplify col_rest_amplify phr_amplify pha_amplify low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
 + cmp_rest_amplify out_rest_amplify column copies={columns}
@@ -70,8 +72,10 @@ xrows_reset vdda 0 fd_rows_reset rst s1_n rows_s2_n rows_s2 pc_reset rows_rs_n c
 xload_reset vdda 0 col_reset vbn_reset vbnc_reset col_load
 xbias_reset vdda 0 vbn_reset vbnc_reset pc_en pc_reset ib_reset cal ibcmp_reset column_bias
 xota_reset vdda 0 vref_reset inn_ota_reset out_reset ib_reset ota
-xcds_reset vdda 0 col_reset inn_reset out_reset phr_reset pha_reset cal vtl_reset vtm_reset vth_reset
-+ t0 t1 t2 t3 t4 t5 cds
+xlogic_reset vdda 0 phr_reset pha_reset cal t0 t1 t2 t3 t4 t5 phrn_reset phan_reset high0_reset high1_reset high2_reset high3_reset high4_reset high5_reset
++ low0_reset low1_reset low2_reset low3_reset low4_reset low5_reset halfm_reset halfl_reset cds_logic
+xcds_reset 0 col_reset inn_reset out_reset phr_reset phrn_reset phan_reset high0_reset high1_reset high2_reset high3_reset high4_reset high5_reset
++ low0_reset low1_reset low2_reset low3_reset low4_reset low5_reset halfm_reset halfl_reset vtl_reset vtm_reset vth_reset cds
 xrest_reset vdda vddd_s 0 vbn_reset vbnc_reset vref_reset vtl_reset vtm_reset vth_reset fd_rest_reset rst s1_n s2_n s2
 + pc_en rs_n pc_rest_reset col_rest_reset phr_reset pha_reset low_s low_s low_s low_s low_s vddd_s low_s low_s low_s
 + cmp_rest_reset out_rest_reset column copies={columns}

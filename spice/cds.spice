@@ -1,4 +1,5 @@
-.subckt cds VDDA GND COL INN OUT PH_RST PH_AMP CAL VTL VTM VTH T0 T1 T2 T3 T4 T5 copies=1
+.subckt cds GND COL INN OUT PH_RST PH_RST_N PH_AMP_N HIGH0 HIGH1 HIGH2 HIGH3 HIGH4 HIGH5 LOW0 LOW1 LOW2 LOW3 LOW4 LOW5
++ HALF_MID HALF_LOW VTL VTM VTH copies=1
 
 * input and feedback capacitors, top plates on INN
 xcin0 INN COL sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}  $ 100 fF unit, four make cin
@@ -8,14 +9,8 @@ xcin3 INN COL sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}
 xcf INN OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}  $ 100 fF unit, gain 4
 
 * reset switch
-xmn_rst PH_RST_N PH_RST GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}  $ smallest 5 v logic, it drives a few fF of gate
-xmp_rst PH_RST_N PH_RST VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 xmrst OUT PH_RST INN GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}  $ 3.4 to 5.8 kohm at 1 V keeps the reset loop above 78 degrees
 xmdum INN PH_RST_N INN GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}  $ half-size dummy, without it inn keeps 1.8 fC (+18 mV at OUT, tt)
-
-* phase decode
-xmn_amp PH_AMP_N PH_AMP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_amp PH_AMP_N PH_AMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 
 * trim units, bit k is 2^k units
 xcu0_0 INN PLATE0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}  $ cu, 2.65 fF at tt
@@ -147,24 +142,16 @@ xcc5_29 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copi
 xcc5_30 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
 xcc5_31 GND COMPLEMENT5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
 
-* bit decode and plate switches
-xbit0 VDDA GND T0 PH_AMP_N PLATE0 COMPLEMENT0 VTL VTM VTH trim_bit copies={copies}
-xbit1 VDDA GND T1 PH_AMP_N PLATE1 COMPLEMENT1 VTL VTM VTH trim_bit copies={copies}
-xbit2 VDDA GND T2 PH_AMP_N PLATE2 COMPLEMENT2 VTL VTM VTH trim_bit copies={copies}
-xbit3 VDDA GND T3 PH_AMP_N PLATE3 COMPLEMENT3 VTL VTM VTH trim_bit copies={copies}
-xbit4 VDDA GND T4 PH_AMP_N PLATE4 COMPLEMENT4 VTL VTM VTH trim_bit copies={copies}
-xbit5 VDDA GND T5 PH_AMP_N PLATE5 COMPLEMENT5 VTL VTM VTH trim_bit copies={copies}
+* plate switches
+xswitch0 GND PLATE0 COMPLEMENT0 PH_AMP_N HIGH0 LOW0 VTL VTM VTH trim_switch copies={copies}
+xswitch1 GND PLATE1 COMPLEMENT1 PH_AMP_N HIGH1 LOW1 VTL VTM VTH trim_switch copies={copies}
+xswitch2 GND PLATE2 COMPLEMENT2 PH_AMP_N HIGH2 LOW2 VTL VTM VTH trim_switch copies={copies}
+xswitch3 GND PLATE3 COMPLEMENT3 PH_AMP_N HIGH3 LOW3 VTL VTM VTH trim_switch copies={copies}
+xswitch4 GND PLATE4 COMPLEMENT4 PH_AMP_N HIGH4 LOW4 VTL VTM VTH trim_switch copies={copies}
+xswitch5 GND PLATE5 COMPLEMENT5 PH_AMP_N HIGH5 LOW5 VTL VTM VTH trim_switch copies={copies}
 
 * half-lsb unit, steps in calibration rows only
 xcuh INN BH sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m={copies} mult={copies}
-xmn_cal CAL_N CAL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_cal CAL_N CAL VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
-xmna_half HALF_LOW PH_AMP_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmnb_half HALF_LOW CAL_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmpa_half HALF_LOW_P PH_AMP_N VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmpb_half HALF_LOW CAL_N HALF_LOW_P VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={copies} mult={copies}
-xmn_half HALF_MID HALF_LOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}
-xmp_half HALF_MID HALF_LOW VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 xshm BH HALF_MID VTM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 xshl BH HALF_LOW VTL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}
 

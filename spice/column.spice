@@ -4,7 +4,9 @@
 .include col_load.spice
 .include column_bias.spice
 .include ota.spice
-.include trim_bit.spice
+.include trim_decode.spice
+.include cds_logic.spice
+.include trim_switch.spice
 .include cds.spice
 .include cmp_preamp.spice
 .include comparator.spice
@@ -23,7 +25,10 @@ xbias VDDA GND VBN VBNC PC_EN PC IB_OTA CAL IB_CMP column_bias copies={copies}
 
 * cds stage
 xota VDDA GND VREF INN OUT IB_OTA ota copies={copies}
-xcds VDDA GND COL INN OUT PH_RST PH_AMP CAL VTL VTM VTH T0 T1 T2 T3 T4 T5 cds copies={copies}
+xlogic VDDA GND PH_RST PH_AMP CAL T0 T1 T2 T3 T4 T5 PH_RST_N PH_AMP_N HIGH0 HIGH1 HIGH2 HIGH3 HIGH4 HIGH5
++ LOW0 LOW1 LOW2 LOW3 LOW4 LOW5 HALF_MID HALF_LOW cds_logic copies={copies}
+xcds GND COL INN OUT PH_RST PH_RST_N PH_AMP_N HIGH0 HIGH1 HIGH2 HIGH3 HIGH4 HIGH5 LOW0 LOW1 LOW2 LOW3 LOW4 LOW5
++ HALF_MID HALF_LOW VTL VTM VTH cds copies={copies}
 
 * calibration comparator
 xcmp VDDA GND OUT VREF AZ LATCH IB_CMP CAL DEC comparator copies={copies}
