@@ -394,6 +394,57 @@ Calibration starting a row late
    The harness first started its clock at the first row, so col_cal left reset only after that row's start and
    the search ran one row late, into the dark frame's global sample. The clock now runs from time zero.
 
+Layout
+------
+
+Bias moved by the resistor heads
+   The bias resistors are drawn as series segments of res_high_po, w = 0.35 um, joined at their heads. Each
+   segment adds a head of about 0.72 kohm and 0.25 um of body, so 14 and 34 segments of the schematic's total
+   lengths (171 and 400 um) lowered IB by 31.3 mV and raised VBNC by 40.9 mV at tt, 7 to 8 % more drop across
+   each resistor. The segments are shortened to 11.315 um (rbp) and 10.825 um (rbn), which gives back 171.4 and
+   399.6 kohm, and the schematic lists them as drawn, because the LVS compares the summed length of series
+   resistors (a first drawing of ten shortened rbp segments gave L = 162.3 um against 171 um). Extracted, the
+   OTA gives the schematic's VBP, VBNC, VBN and IB within 0.01 mV and its supply current within 0.01 % at tt.
+
+NPC slots in the nmos row
+   mn4, the sinks and mn3 are three devices abutted on their shared strips in one diffusion. The npc that each
+   draws over its gate heads left slots narrower than the 0.27 um npc spacing (npc.2). One npc covers the heads
+   of the whole row.
+
+PSDM split in the VDDA row
+   The four diffusions of the VDDA well are 0.6 um apart, which left their psdm 0.35 um apart against the
+   0.38 um of psdm.1. One psdm covers the row.
+
+Well, tap and marker spacings
+   A trial of two tap rings gave the rules that set the floor plan. Wells on different nets need 2.0 um between
+   them (nwell.8), an ntap ring needs 0.76 um to a ptap ring (diff/tap.20), and the thick-oxide markers of
+   neighbouring rings need 0.7 um (hvi.2a). The wells of the input pair, of each cascode and of the VDDA row are
+   2.0 um apart, the nmos ring is 0.76 um from the pair's ring, and one hvi covers the whole cell.
+
+Top-plate islands close to the MIMs
+   The m3 islands that take VBN and VBP up to the MIM top plates were first 0.5 and 0.6 um from the capm.
+   Magic asks 1.34 um from a MIM to unrelated m3 (capm.11) and KLayout 1.2 um from the bottom plate
+   (capm.2b_a). The islands are now 1.34 um clear of the capm.
+
+INP on the input pair's well
+   The LVS found INP on the bodies of the input pair. INP's bar over the gate heads had been placed one head
+   height too high, so the m1 pad of its via to m3 reached the m1 of the pair's TAIL ring. The bar was lowered
+   and the ring raised by 0.05 um.
+
+Input pair's well left open
+   The LVS then found the pair's well apart from TAIL, because the outer TAIL strips stopped 0.11 um short of
+   the ring's m1. They now run into it.
+
+cbn's top plate off VBN
+   The LVS found cbn's top plate on a net of its own. Its m3 island had been placed at the height of the VBP
+   gate bar, whose name the script had reused, instead of at the VBN bar. Every bar now has its own name.
+
+Metal 1 at the ring edges
+   The VBP gate bar, its via to m2, the F1 via and the VBN entry via were 0.05 to 0.135 um from the m1 of their
+   rings (m1.2, met1.2), and the VDDA and GND pins covered the whole tap width, which is wider than the ring's
+   m1. The VBP bar was lowered, the ring boxes were grown by 0.05 um where needed, and the pins are drawn on the
+   ring's m1 alone.
+
 Runs outside CI
 ---------------
 

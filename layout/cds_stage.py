@@ -213,8 +213,295 @@ def resistor_implants(cell, x0, y0, x1, y1):
     rect(cell, NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 
 
+def via(cell, bottom, top, x, y):
+    """One cut of each level from layer bottom up to layer top, centred on (x, y)."""
+    half = 0.1 if STACK.index(top) > STACK.index(M2) else 0.085
+    via_stack(cell, bottom, top, x - half, y - half, x + half, y + half)
+
+
+def hwire(cell, layer, x0, x1, y, width=0.3):
+    return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width=0.3):
+    return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def serpentine(cell, x, y, segments, length, pitch=0.56):
+    """res_high_po_0p35 segments side by side from (x, y), joined head to head alternately at the top
+    and the bottom. Returns the m1 boxes of the two free heads."""
+    heads = [resistor(cell, x + i * pitch, y, length) for i in range(segments)]
+    for i in range(segments - 1):
+        end = 1 if i % 2 == 0 else 0
+        a, b = heads[i][end], heads[i + 1][end]
+        rect(cell, M1, a[0], a[1], b[2], b[3])
+    return heads[0][0], heads[-1][segments % 2]
+
+
 def draw_ota(library):
     cell = library.new_cell("ota")
+
+    # nmos row: OUT mn4 F2 mn2 GND mn1 F1 mn3 D1 in one diffusion, devices abutted on their shared strips
+    yn = 0.0
+    mn4 = mos(cell, "n", 2.4, yn, 4, 2, 1)
+    sinks = mos(cell, "n", mn4["diff"][2] - SD, yn, 4, 4, 2)
+    mn3 = mos(cell, "n", sinks["diff"][2] - SD, yn, 4, 2, 1)
+    out_strip, f2_strip = mn4["sd"]
+    f1_strip, d1_strip = mn3["sd"]
+    # one npc over the whole row: abutted devices leave slots narrower than its spacing
+    head = mn4["gates"][0]
+    rect(cell, NPC, mn4["diff"][0] + SD - 0.1, head[1] - 0.1, mn3["diff"][2] - SD + 0.1, head[3] + 0.1)
+
+    # bias diode above the sinks, between the F2 and F1 drops
+    mnd = mos(cell, "n", 7.3, yn + 5.2, 0.8, 4, 1)
+    nring = ring(cell, "n", 2.0, yn - ENDCAP, mn3["diff"][2], yn + 6.75)
+
+    # input pair: dummy, AA BBBB AA, dummy; F1 on the outer drains, F2 on the inner ones
+    yp = nring[3] + 0.76 + TAP_WIDTH + TAP_SPACE + 0.72
+    pair = mos(cell, "p", 2.4, yp, 7.5, 1, 10)
+    pbox = (2.4, yp - 0.72, pair["diff"][2], yp + 8.235)
+    pring = ring(cell, "p", *pbox)
+    x_pair = (pbox[0] + pbox[2]) / 2
+
+    # pmos cascodes, each in its own well on its source, 2 um from the next well
+    well_pitch = 2 * WELL_ENCLOSURE + 2.0 + TAP_WIDTH + TAP_SPACE
+    y7 = pbox[3] - 0.485 - 10
+    mp7 = mos(cell, "p", pring[2] + well_pitch, y7, 10, 2, 1)
+    ring7 = ring(cell, "p", mp7["diff"][0], y7 - ENDCAP, mp7["diff"][2], pbox[3])
+    mp8 = mos(cell, "p", ring7[2] + well_pitch, y7, 10, 2, 1)
+    ring(cell, "p", mp8["diff"][0], y7 - ENDCAP, mp8["diff"][2], pbox[3])
+
+    # vdda well: mpn | dummy t1 t2 mpr | t3 t4 dummy | mp5 mp6
+    yt = pring[3] + well_pitch + ENDCAP
+    mpn = mos(cell, "p", 0.0, yt, 2, 2, 1)
+    left = mos(cell, "p", mpn["diff"][2] + 0.6, yt, 4.8, 2, 4)
+    right = mos(cell, "p", left["diff"][2] + 0.6, yt, 4.8, 2, 3)
+    mirror = mos(cell, "p", right["diff"][2] + 0.6, yt, 4.8, 2, 2)
+    tring = ring(cell, "p", 0.0, yt - ENDCAP, mirror["diff"][2], yt + 5.5)
+    # one psdm over the row, which the 0.6 um gaps between diffusions would split too narrowly
+    rect(cell, PSDM, -0.125, yt - 0.125, mirror["diff"][2] + 0.125, yt + 4.925)
+
+    # bias resistors, rbn then rbp, with their free heads at the bottom
+    yr = tring[3] + 1.0
+    vbnc_head, vbn_head = serpentine(cell, -0.025, yr, 34, 10.825)
+    vbp_head, ib_head = serpentine(cell, 19.015, yr, 14, 11.315)
+    resistor_implants(cell, -0.025, yr, 26.645, yr + 4.16 + 11.315)
+    y_top = yr + 4.16 + 11.315 + 0.2
+
+    # capacitors: cbn over the nmos, cbp over the resistors
+    cbn = mim(cell, 2.6, yn - 0.3, 11.1, 11.1)
+    cbp = mim(cell, 15.5, yr + 4.0, 11.1, 11.1)
+
+    # routing tracks
+    x_vbnc, x_vbn, x_right = 0.15, 0.9, 29.55
+    y_out = nring[1] - 0.5
+    y_fold = nring[3] + 0.38
+    y_inp, y_ib, y_inn = pring[3] + 0.9, pring[3] + 1.35, pring[3] + 1.8
+    y_vbp, y_vbn = tring[3] + 0.45, tring[3] + 0.95
+    x_left, x_edge = tring[0] - WELL_ENCLOSURE, x_right + 0.35
+
+    # GND to the nmos sources; VBN and VBNC come in from the left at x_entry
+    x_entry = 2.05
+    strip = sinks["sd"][1]
+    rect(cell, M1, strip[0], nring[1] + 0.1, strip[2], strip[1] + 0.2)
+    strip = mnd["sd"][1]
+    rect(cell, M1, strip[0], strip[3] - 0.2, strip[2], nring[3] - 0.1)
+
+    # VBN: sink gates on li, the diode's gate and drain on m1
+    heads = sinks["gates"]
+    rect(cell, LI, heads[0][0], heads[0][1], heads[1][2], heads[1][3])
+    drain = mnd["sd"][0]
+    rect(cell, LI, drain[0] + 0.03, heads[0][1], drain[2] - 0.03, drain[1] + 0.3)
+    gate = mnd["gates"][0]
+    x = gate[0] + 0.5
+    via(cell, LI, M1, x, centre(gate)[1])
+    y_vbn_bar = gate[3] + 0.4
+    hwire(cell, M1, x_entry - 0.15, x + 0.15, y_vbn_bar)
+    rect(cell, M1, drain[0], drain[3] - 0.2, drain[2], y_vbn_bar)
+    rect(cell, M1, x - 0.15, gate[1], x + 0.15, y_vbn_bar)
+    via(cell, M1, M2, x_entry, y_vbn_bar)
+    hwire(cell, M2, x_vbn - 0.15, x_entry + 0.15, y_vbn_bar)
+    vwire(cell, M2, x_vbn, y_vbn_bar, y_vbn)
+
+    # VBNC: cascode gates at both ends of the row
+    y_vbnc_bar = head[3] + 0.35
+    hwire(cell, M1, x_entry - 0.15, centre(mn3["gates"][0])[0] + 0.15, y_vbnc_bar)
+    for gate in (mn4["gates"][0], mn3["gates"][0]):
+        x = centre(gate)[0]
+        via(cell, LI, M1, x, centre(gate)[1])
+        rect(cell, M1, x - 0.15, gate[1], x + 0.15, y_vbnc_bar)
+    via(cell, M1, M2, x_entry, y_vbnc_bar)
+    hwire(cell, M2, x_vbnc - 0.15, x_entry + 0.15, y_vbnc_bar)
+    vwire(cell, M2, x_vbnc, y_vbnc_bar - 0.15, yr + 0.5)
+
+    # TAIL: pair sources, dummies and well
+    x_tail = centre(right["sd"][1])[0]
+    sd = pair["sd"]
+    gates = pair["gates"]
+    y_tail = yp + 3.75
+    for index in (0, 1, 3, 5, 7, 9, 10):
+        via(cell, M1, M2, centre(sd[index])[0], y_tail)
+    hwire(cell, M2, sd[0][0], x_tail + 0.15, y_tail)
+    for strip in (sd[0], sd[10]):
+        rect(cell, M1, strip[0], pbox[1] - 0.5, strip[2], strip[1] + 0.2)
+    for gate, strip in ((gates[0], sd[0]), (gates[9], sd[10])):
+        x, y = centre(gate)
+        via(cell, LI, M1, x, y)
+        rect(cell, M1, min(strip[0], x - 0.145), strip[3] - 0.2, max(strip[2], x + 0.145), gate[3] + 0.06)
+
+    # F2 from the middle of the pair, F1 from its outer drains
+    for index, bottom in ((2, yp - 0.93), (4, yp - 0.44), (6, yp - 0.44), (8, yp - 0.93)):
+        rect(cell, M1, sd[index][0], bottom, sd[index][2], sd[index][1] + 0.2)
+    rect(cell, M1, sd[4][0], yp - 0.44, sd[6][2], yp - 0.14)
+    x_f2, x_f1 = centre(f2_strip)[0], centre(f1_strip)[0]
+    rect(cell, M1, sd[2][0], yp - 0.93, x_f1 + 0.185, yp - 0.63)
+    via(cell, M1, M2, x_pair, yp - 0.29)
+    vwire(cell, M2, x_pair, y_fold - 0.15, yp - 0.29)
+    hwire(cell, M2, x_f2 - 0.15, x_pair + 0.15, y_fold)
+    vwire(cell, M2, x_f2, yn + 3.4, y_fold)
+    via(cell, M1, M2, x_f2, yn + 3.4)
+    via(cell, M1, M2, x_f1, yp - 0.78)
+    vwire(cell, M2, x_f1, yn + 3.4, yp - 0.78)
+    via(cell, M1, M2, x_f1, yn + 3.4)
+
+    # INP on the outer gate pairs, INN on the middle four; both leave on m3 to the left edge, INN above
+    rect(cell, LI, gates[1][0], gates[1][1], gates[2][2], gates[2][3])
+    rect(cell, LI, gates[3][0], gates[3][1], gates[6][2], gates[6][3])
+    rect(cell, LI, gates[7][0], gates[7][1], gates[8][2], gates[8][3])
+    y_head = centre(gates[1])[1]
+    y_inp_bar = gates[1][1] + 0.57
+    x_inp, x_inp_right = (gates[1][0] + gates[2][2]) / 2, (gates[7][0] + gates[8][2]) / 2
+    for x in (x_inp, x_inp_right):
+        via(cell, LI, M1, x, y_head)
+        rect(cell, M1, x - 0.145, y_head, x + 0.145, y_inp_bar + 0.15)
+    hwire(cell, M1, x_inp - 0.145, x_inp_right + 0.145, y_inp_bar)
+    via(cell, M1, M3, x_inp, y_inp_bar)
+    vwire(cell, M3, x_inp, y_inp_bar, y_inp + 0.15)
+    pin(cell, M3, "INP", x_left, y_inp - 0.15, x_inp + 0.15, y_inp + 0.15)
+    via(cell, LI, M3, x_pair, y_head)
+    vwire(cell, M3, x_pair, y_head, y_inn + 0.15)
+    pin(cell, M3, "INN", x_left, y_inn - 0.15, x_pair + 0.15, y_inn + 0.15)
+
+    # VDDA to the upper sources and dummies
+    for device, indices in ((mpn, (1,)), (left, (0, 1, 3)), (right, (0, 2, 3)), (mirror, (1,))):
+        for index in indices:
+            strip = device["sd"][index]
+            rect(cell, M1, strip[0], tring[1] + 0.1, strip[2], strip[1] + 0.2)
+    for gate, strip in ((left["gates"][0], left["sd"][0]), (right["gates"][2], right["sd"][3])):
+        x, y = centre(gate)
+        via(cell, LI, M1, x, y)
+        rect(cell, M1, min(strip[0], x - 0.145), strip[3] - 0.2, max(strip[2], x + 0.145), gate[3] + 0.06)
+
+    # TAIL from the tail units down to the pair
+    for strip in (left["sd"][2], right["sd"][1]):
+        via(cell, M1, M2, centre(strip)[0], yt + 2.4)
+    hwire(cell, M2, centre(left["sd"][2])[0] - 0.15, x_tail + 0.15, yt + 2.4)
+    vwire(cell, M2, x_tail, y_tail - 0.15, yt + 2.4)
+
+    # VBP: mirror gates, mpr's drain, rbp and cbp
+    gates = left["gates"]
+    bars = [mpn["gates"][0], rect(cell, LI, gates[1][0], gates[1][1], gates[3][2], gates[3][3])]
+    gates = right["gates"]
+    bars.append(rect(cell, LI, gates[0][0], gates[0][1], gates[1][2], gates[1][3]))
+    y_vbp_bar = gates[0][3] + 0.355
+    hwire(cell, M1, centre(bars[0])[0] - 0.3, right["gates"][1][2] - 0.15, y_vbp_bar)
+    for bar in bars:
+        x, y = centre(bar)
+        via(cell, LI, M1, x, y)
+        rect(cell, M1, x - 0.145, bar[1], x + 0.145, y_vbp_bar)
+    strip = left["sd"][4]
+    rect(cell, M1, strip[0], strip[3] - 0.2, strip[2], y_vbp_bar)
+    x, x_riser = centre(vbp_head)[0], right["gates"][1][2] - 0.3
+    via(cell, M1, M2, x_riser, y_vbp_bar)
+    vwire(cell, M2, x_riser, y_vbp_bar, y_vbp + 0.15)
+    hwire(cell, M2, x_riser - 0.15, x + 0.15, y_vbp)
+    vwire(cell, M2, x, y_vbp, yr + 2.1)
+    via(cell, M1, M2, x, yr + 0.5)
+
+    # VBNC and VBN up to rbn
+    via(cell, M1, M2, x_vbnc, yr + 0.5)
+    via(cell, M1, M2, centre(mpn["sd"][0])[0], yt + 1.0)
+    x = centre(vbn_head)[0]
+    via(cell, M1, M2, x, yr + 0.5)
+    vwire(cell, M2, x, y_vbn - 0.15, yr + 0.5)
+    hwire(cell, M2, x_vbn - 0.15, x + 0.15, y_vbn)
+
+    # S5 and S6 down to the cascode wells
+    y_ring = pring[3] - 0.145
+    for strip in (mirror["sd"][0], mirror["sd"][2]):
+        x = centre(strip)[0]
+        via(cell, M1, M2, x, yt + 0.3)
+        vwire(cell, M2, x, y_ring, yt + 0.3)
+        via(cell, M1, M2, x, y_ring)
+    for device in (mp7, mp8):
+        strip = device["sd"][0]
+        rect(cell, M1, strip[0], y7 - 0.6, strip[2], strip[1] + 0.2)
+
+    # D1: mirror gates, mp7's drain and mn3's drain
+    gates = mirror["gates"]
+    rect(cell, LI, gates[0][0], gates[0][1], gates[1][2], gates[1][3])
+    x_d1 = centre(mp7["sd"][1])[0]
+    via(cell, LI, M2, x_d1, centre(gates[0])[1])
+    vwire(cell, M2, x_d1, y7 + 9.0, centre(gates[0])[1])
+    via(cell, M1, M2, x_d1, y7 + 9.0)
+    x = centre(d1_strip)[0]
+    via(cell, M1, M2, x, yn + 3.4)
+    vwire(cell, M2, x, yn + 3.4, y_fold)
+    hwire(cell, M2, x - 0.15, x_d1 + 0.15, y_fold)
+    vwire(cell, M2, x_d1, y_fold, y7 + 0.5)
+    via(cell, M1, M2, x_d1, y7 + 0.5)
+
+    # IB: rbp down the right edge to the cascode gates
+    for device in (mp7, mp8):
+        x, y = centre(device["gates"][0])
+        via(cell, LI, M3, x, y)
+        vwire(cell, M3, x, y, y_ib)
+    hwire(cell, M3, centre(mp7["gates"][0])[0] - 0.15, x_right + 0.15, y_ib)
+    via(cell, M2, M3, x_right, y_ib)
+    x = centre(ib_head)[0]
+    via(cell, M1, M2, x, yr + 0.5)
+    hwire(cell, M2, x - 0.15, x_right + 0.15, yr + 0.5)
+    vwire(cell, M2, x_right, y_ib, yr + 0.65)
+    pin(cell, M2, "IB", x_right - 0.15, yr - 0.5, x_edge, yr + 0.65)
+
+    # OUT under the nmos ring and up the right edge, away from INN
+    x = centre(out_strip)[0]
+    via(cell, M1, M2, x, yn + 0.3)
+    vwire(cell, M2, x, y_out - 0.15, yn + 0.3)
+    hwire(cell, M2, x - 0.15, x_right + 0.15, y_out)
+    vwire(cell, M2, x_right, y_out - 0.15, y7 + 5.0)
+    x = centre(mp8["sd"][1])[0]
+    hwire(cell, M2, x - 0.15, x_right + 0.15, y7 + 5.0)
+    via(cell, M1, M2, x, y7 + 5.0)
+    pin(cell, M2, "OUT", x_right - 0.15, y_out - 0.15, x_edge, y_out + 0.6)
+
+    # capacitor plates; the top plates are reached from m3 islands 1.34 um clear of the capm
+    for x in (10.0, 11.0, 12.0):
+        via(cell, M1, M3, x, nring[1] + 0.145)
+    rect(cell, M3, 9.7, nring[1], 12.3, cbn["plate"][1])
+    rect(cell, M3, 0.5, y_vbn_bar - 0.5, 1.25, y_vbn_bar + 0.5)
+    via(cell, M2, M3, x_vbn, y_vbn_bar)
+    via_stack(cell, M3, M4, 0.8, y_vbn_bar - 0.2, 1.0, y_vbn_bar + 0.2)
+    rect(cell, M4, 0.6, y_vbn_bar - 0.3, cbn["top"][0] + 0.5, y_vbn_bar + 0.3)
+    for x in (23.0, 24.0, 25.0):
+        via(cell, M1, M3, x, tring[3] - 0.145)
+    rect(cell, M3, 22.7, tring[3] - 0.3, 25.3, cbp["plate"][1])
+    x = centre(vbp_head)[0]
+    rect(cell, M3, x - 0.4, yr + 1.6, x + 0.4, yr + 2.6)
+    via(cell, M2, M3, x, yr + 2.1)
+    via_stack(cell, M3, M4, x - 0.1, yr + 1.75, x + 0.1, yr + 1.95)
+    rect(cell, M4, x - 0.3, yr + 1.6, x + 0.3, cbp["top"][1] + 0.5)
+
+    # supplies
+    pin(cell, M1, "VDDA", tring[0], tring[3] - 0.26, tring[0] + 2.0, tring[3] - 0.03)
+    pin(cell, M1, "GND", nring[0], nring[1] + 0.03, nring[0] + 2.0, nring[1] + 0.26)
+
+    # one thick-oxide marker over the cell, so that the rings' own markers need no 0.7 um spacing
+    rect(cell, HVI, x_left, y_out - 0.15, x_edge, y_top)
     return cell
 
 
