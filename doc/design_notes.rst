@@ -394,6 +394,85 @@ Calibration starting a row late
    The harness first started its clock at the first row, so col_cal left reset only after that row's start and
    the search ran one row late, into the dark frame's global sample. The clock now runs from time zero.
 
+Layout
+------
+
+The cds cell is drawn by ``layout/cds_stage.py`` and checked with KLayout's deck, Magic's full rules and netgen.
+Capacitances below are from Magic's extraction of the cell. Magic reports 4.356 fF between the plates of a
+lone 6.92 um unit and 0.129 fF for a lone 1 x 1 um unit, outside the device, because it counts the top plate's
+metal4 over the bottom plate. That share is taken off before a figure is called wiring.
+
+Via2 too close to the MIM capacitor
+   Magic reported capm.8 on all 208 via2s of the bottom plates, which sat 0.13 um from the capm where KLayout's
+   deck asks for 0.1 um. Magic measures from its via2 contact, which is the 0.2 um cut grown by the 0.04 um
+   metal2 enclosure, so the cut itself needs 0.14 um. Every via2 now sits 0.15 um from the capm on a
+   bottom-plate tab 0.44 um wide.
+
+Metal3 corner near a dummy strip
+   Magic reported capm.11 (1.34 um from a capm to unrelated metal3) and KLayout m3.2 where the via stack from
+   the reset switch's tap ring put a metal3 pad beside the ground shield under the INN spine. The shield joins
+   the dummy ring's own metal3, but the pad's free corner faced a dummy strip 0.55 um away, and Magic checks every
+   metal3 edge and corner that faces a capm, whatever the metal3 joins elsewhere. The pad also left a 0.11 um
+   notch. It now lies inside the shield.
+
+Corners of the dummy ring
+   KLayout reported capm.2b at the four inner corners of the ring of dummy strips around the main capacitors.
+   The strips share one metal3 plate and stood 0.84 um apart, which capm.2a allows, but the deck also wants
+   1.2 um between the plates grown 0.14 um around each capm wherever the space between them is not metal3, as
+   inside the ring's corners. The side strips now end 1.48 um short of the top and bottom strips.
+
+Metal2 notch at a via pad
+   Both checkers reported metal2 spacing where a complement riser met a 0.26 um line whose 0.32 um via1 pad
+   stood out of the line and left a 0.075 um notch. Via1 pads on lines are now as high as the line, and every
+   line runs 0.16 um past its last via.
+
+Trim units with unequal wiring to INN
+   In the first extraction each unit of bits 0 to 2 and the half unit had 0.12 to 0.15 fF of wiring to INN, and
+   each unit of bits 3 to 5 had 0.063 to 0.070 fF. The extra came from the INN spine, which runs in the gap
+   between the two middle columns where the small bits sit, and made a step of about 0.2 LSB at the middle code.
+   Every column gap between INN units now carries an INN line like the spine. Each unit of bits 3 to 5 has
+   0.172 fF of wiring to INN and each unit of bits 0 to 2 has 0.19 to 0.21 fF, because their bottom-plate tracks
+   run past more units. Less the coupling of their complement units, the units of every bit lie within 0.03 fF.
+
+Cf with more INN metal than a Cin unit
+   With bridges only between neighbours and the spine entering Cf alone, Cf had 0.205 fF more coupling to INN
+   than a Cin unit (0.2 % of gain), and the OUT line stuck out 0.11 um from under the ground ring below INN
+   stubs. Every main unit now has half a bridge on each side and a twin of the spine below it, and the OUT line
+   lies under the ring's metal3. Cf has 0.112 fF more than a Cin unit, of which 0.086 fF is the reset switch's own
+   strips.
+
+The extracted couplings of INN in the drawn cell are given below, as the sum of Magic's wiring capacitances.
+No clock other than the two reset phases couples to INN. DRC took 6.8 s of CPU, LVS 2.0 s and the extraction
+2.2 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - INN to
+     - Extracted
+     - Less the units' own share
+   * - OUT
+     - 4.658 fF
+     - 0.302 fF
+   * - COL
+     - 18.186 fF
+     - 0.762 fF
+   * - PLATE5, PLATE4, PLATE3
+     - 9.647, 4.822, 2.411 fF
+     - 5.52, 2.76, 1.38 fF
+   * - PLATE2, PLATE1, PLATE0, BH
+     - 1.294, 0.643, 0.340, 0.303 fF
+     - 0.78, 0.39, 0.21, 0.17 fF
+   * - PH_RST, PH_RST_N
+     - 0.040, 0.063 fF
+     -
+   * - GND
+     - 16.21 fF
+     -
+   * - every net
+     - 60.69 fF
+     -
+
 Runs outside CI
 ---------------
 

@@ -218,8 +218,428 @@ def draw_ota(library):
     return cell
 
 
+# cds: unit pitches and the common-centroid maps
+UNIT_PITCH_X = 2.48
+UNIT_PITCH_Y = 2.78
+PLATE_TAB = 0.44
+TRACKS = (0.08, 0.5, 0.92)
+MAIN_SIDE = 6.92
+MAIN_PITCH = 8.4
+
+# trim array, top row first: uK is a unit of bit K on INN, uh the half unit, cK a complement unit of
+# bit K on GND, .. a dummy tied to GND. Every bit is symmetric about the centre.
+TRIM_MAP = """
+.. c5 c4 c5 c3 c5 c4 c5 .. .. c5 c4 c5 c3 c5 c4 c5 ..
+.. c5 c4 c5 c3 c5 c4 c5 .. .. c5 c4 c5 c3 c5 c4 c5 ..
+c2 u5 u4 u5 u3 u5 u4 u5 u2 u2 u5 u4 u5 u3 u5 u4 u5 c2
+c1 u5 u4 u5 u3 u5 u4 u5 u0 u1 u5 u4 u5 u3 u5 u4 u5 ..
+c0 u5 u4 u5 u3 u5 u4 u5 u1 uh u5 u4 u5 u3 u5 u4 u5 c1
+c2 u5 u4 u5 u3 u5 u4 u5 u2 u2 u5 u4 u5 u3 u5 u4 u5 c2
+.. c5 c4 c5 c3 c5 c4 c5 .. .. c5 c4 c5 c3 c5 c4 c5 ..
+.. c5 c4 c5 c3 c5 c4 c5 .. .. c5 c4 c5 c3 c5 c4 c5 ..
+"""
+
+# main capacitors in one row, cf in the middle, inside a ring of ground dummies
+MAIN_MAP = "cin cin cf cin cin"
+
+# bus under the trim array, top line first
+BUS = ["PLATE5", "COMPLEMENT5", "PLATE4", "COMPLEMENT4", "PLATE3", "COMPLEMENT3", "PLATE2", "COMPLEMENT2",
+       "PLATE1", "COMPLEMENT1", "PLATE0", "COMPLEMENT0", "BH"]
+BUS_TOP = -1.1
+BUS_PITCH = 0.4
+
+# switch rows, heights from the diffusion's bottom edge
+SWITCH_X = 3.25
+SWITCH_Y = -10.63
+SWITCH_PITCH = 5.8
+LINE_HIGH = 1.95
+LINE_LOW = 2.45
+LINE_COMPLEMENT = 2.95
+LINE_PLATE = 3.5
+REFERENCE_LINES = {"VTL": -0.8, "VTM": -1.6, "VTH": -2.4, "PH_AMP_N": -3.2}
+
+CUT_SIDE = {MCON: 0.17, VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}
+VIA_PADS = {VIA1: ((M1, 0.26, 0.32), (M2, 0.26, 0.32)),
+        VIA2: ((M2, 0.28, 0.37), (M3, 0.5, 0.5)),
+        VIA3: ((M3, 0.5, 0.5), (M4, 0.5, 0.5))}
+
+
+def single_cut(cell, layer, x, y):
+    half = CUT_SIDE[layer] / 2
+    return rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def padded_via(cell, layer, x, y):
+    """One cut centred at (x, y) with a pad on the metal below and above it."""
+    single_cut(cell, layer, x, y)
+    for metal, width, height in VIA_PADS[layer]:
+        rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def horizontal(cell, layer, y, x0, x1, width):
+    return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vertical(cell, layer, x, y0, y1, width):
+    return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def trim_unit(cell, x, y, track):
+    """A 1 x 1 um unit whose bottom plate runs 0.44 um below the capm for its via2 down to the m2 track
+    at x + track. A dummy (track None) takes a via3 there instead, which ties its top to its bottom."""
+    mim(cell, x, y, 1, 1)
+    rect(cell, M3, x - 0.14, y - PLATE_TAB, x + 1.14, y)
+    if track is None:
+        rect(cell, VIA3, x + 0.4, y - 0.35, x + 0.6, y - 0.15)
+        rect(cell, M4, x + 0.335, y - 0.415, x + 0.665, y + 0.5)
+    else:
+        single_cut(cell, VIA2, x + track, y - 0.25)
+
+
+def main_unit(cell, x, y):
+    """A 6.92 um unit with bottom-plate tabs at its lower left and upper left corners for the via2s."""
+    mim(cell, x, y, MAIN_SIDE, MAIN_SIDE)
+    rect(cell, M3, x - 0.14, y - PLATE_TAB, x + 2.6, y)
+    rect(cell, M3, x - 0.14, y + MAIN_SIDE, x + 2.6, y + MAIN_SIDE + PLATE_TAB)
+
+
+def ring_piece(cell, x0, y0, x1, y1, side):
+    """A dummy strip of the ring around the main capacitors, on the ring's shared m3. Its top plate is
+    tied to the ring by a row of via3s on the m3 beyond its outer side."""
+    mim(cell, x0, y0, x1 - x0, y1 - y0)
+    if side == "down":
+        cut_array(cell, VIA3, 0.2, 0.2, x0, y0 - 0.35, x1, y0 - 0.15, 0.2, 0.0)
+        rect(cell, M4, x0 + 0.075, y0 - 0.415, x1 - 0.075, y0 + 0.5)
+    elif side == "up":
+        cut_array(cell, VIA3, 0.2, 0.2, x0, y1 + 0.15, x1, y1 + 0.35, 0.2, 0.0)
+        rect(cell, M4, x0 + 0.075, y1 - 0.5, x1 - 0.075, y1 + 0.415)
+    elif side == "left":
+        cut_array(cell, VIA3, 0.2, 0.2, x0 - 0.35, y0, x0 - 0.15, y1, 0.0, 0.2)
+        rect(cell, M4, x0 - 0.415, y0 + 0.075, x0 + 0.5, y1 - 0.075)
+    else:
+        cut_array(cell, VIA3, 0.2, 0.2, x1 + 0.15, y0, x1 + 0.35, y1, 0.0, 0.2)
+        rect(cell, M4, x1 - 0.5, y0 + 0.075, x1 + 0.415, y1 - 0.075)
+
+
+def narrow_gate_contact(cell, x, y):
+    """mcon and via1 on the gate head whose li starts at height y; the m1 stays narrow so that
+    s/d strips may pass beside it."""
+    rect(cell, MCON, x - 0.085, y, x + 0.085, y + 0.17)
+    rect(cell, M1, x - 0.13, y - 0.06, x + 0.13, y + 0.29)
+    single_cut(cell, VIA1, x, y + 0.115)
+    rect(cell, M2, x - 0.13, y - 0.045, x + 0.13, y + 0.275)
+    return y + 0.115
+
+
+def strip_tap(cell, x, y0, y, to_m3):
+    """An s/d strip continued on m1 from y0 to y, and a via1 there (with a via2 on it if to_m3)."""
+    rect(cell, M1, x - 0.115, min(y0, y), x + 0.115, max(y0, y))
+    rect(cell, M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    single_cut(cell, VIA1, x, y)
+    if to_m3:
+        rect(cell, M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+        single_cut(cell, VIA2, x, y)
+    else:
+        rect(cell, M2, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+def via2_drop(cell, x, y):
+    """m2 pad and via2 up to an m3 line at (x, y)."""
+    rect(cell, M2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    single_cut(cell, VIA2, x, y)
+
+
+def plate_switches(cell, x, y, plate_riser, complement_riser, pin_y):
+    """One bit's six switches on one diffusion: s/d plate, vtl, complement, vtm, plate, vth, complement,
+    gates low, high, ph_amp_n, ph_amp_n, high, low. Plate leaves on m3 and complement on m2 to their
+    risers; low and high run down to pins. Returns the x of each reference tap and the pins' x."""
+    mos(cell, "n", x, y, 1, 0.5, 6)
+    sd = [x + 0.145 + i * (SD + 0.5) for i in range(7)]
+    gate = [x + SD + 0.25 + i * (SD + 0.5) for i in range(6)]
+    head = y + 1 + HEAD
+    for gx in gate:
+        narrow_gate_contact(cell, gx, head)
+
+    # gates
+    horizontal(cell, M2, y + LINE_LOW, gate[0] - 0.13, gate[5] + 0.13, 0.26)
+    horizontal(cell, M2, y + LINE_HIGH, gate[1] - 0.13, gate[4] + 0.13, 0.26)
+    vertical(cell, M2, gate[0], pin_y, y + LINE_LOW, 0.2)
+    vertical(cell, M2, gate[1], pin_y, y + LINE_HIGH, 0.2)
+    vertical(cell, M2, gate[4], head, y + LINE_HIGH, 0.2)
+    vertical(cell, M2, gate[5], head, y + LINE_LOW, 0.2)
+    rect(cell, M2, gate[2] - 0.13, head - 0.045, gate[3] + 0.13, head + 0.275)
+    vertical(cell, M2, gate[2], y + REFERENCE_LINES["PH_AMP_N"], head, 0.2)
+    via2_drop(cell, gate[2], y + REFERENCE_LINES["PH_AMP_N"])
+
+    # references below
+    for i, net in ((1, "VTL"), (3, "VTM"), (5, "VTH")):
+        strip_tap(cell, sd[i], y + 0.04, y + REFERENCE_LINES[net], True)
+
+    # plate and complement above
+    for i in (2, 6):
+        strip_tap(cell, sd[i], y + 0.96, y + LINE_COMPLEMENT, False)
+    horizontal(cell, M2, y + LINE_COMPLEMENT, min(sd[2], complement_riser) - 0.16,
+          max(sd[6], complement_riser) + 0.16, 0.26)
+    for i in (0, 4):
+        strip_tap(cell, sd[i], y + 0.96, y + LINE_PLATE, True)
+    horizontal(cell, M3, y + LINE_PLATE, min(sd[0], plate_riser) - 0.25, max(sd[4], plate_riser) + 0.25, 0.5)
+    via2_drop(cell, plate_riser, y + LINE_PLATE)
+    return {"VTL": [sd[1]], "VTM": [sd[3]], "VTH": [sd[5]], "PH_AMP_N": [gate[2]], "pins": gate[:2]}
+
+
+def half_switches(cell, x, y, riser, pin_y):
+    """The half unit's two switches: s/d vtm, bh, vtl, gates half_mid and half_low."""
+    mos(cell, "n", x, y, 1, 0.5, 2)
+    sd = [x + 0.145 + i * (SD + 0.5) for i in range(3)]
+    gate = [x + SD + 0.25 + i * (SD + 0.5) for i in range(2)]
+    for gx in gate:
+        narrow_gate_contact(cell, gx, y + 1 + HEAD)
+        vertical(cell, M2, gx, pin_y, y + 1 + HEAD, 0.2)
+    strip_tap(cell, sd[0], y + 0.04, y + REFERENCE_LINES["VTM"], True)
+    strip_tap(cell, sd[2], y + 0.04, y + REFERENCE_LINES["VTL"], True)
+    strip_tap(cell, sd[1], y + 0.96, y + LINE_COMPLEMENT, False)
+    horizontal(cell, M2, y + LINE_COMPLEMENT, min(sd[1], riser) - 0.16, max(sd[1], riser) + 0.16, 0.26)
+    return {"VTL": [sd[2]], "VTM": [sd[0]], "VTH": [], "PH_AMP_N": [], "pins": gate}
+
+
+def reset_switch(cell, x, y):
+    """Reset switch (s/d OUT, INN) and its half-width dummy (both s/d on INN) side by side, heads level.
+    INN is joined below the diffusions; OUT rises on m1 past the heads. Returns the tap points."""
+    mos(cell, "n", x, y, 1, 0.5, 1)
+    dummy_x = x + 1.78
+    mos(cell, "n", dummy_x, y + 0.5, 0.5, 0.5, 1)
+    head = y + 1 + HEAD
+    rst = narrow_gate_contact(cell, x + SD + 0.25, head)
+    rst_n = narrow_gate_contact(cell, dummy_x + SD + 0.25, head)
+
+    # inn below
+    inn_y = y - 0.32
+    for strip_x, top in ((x + 0.935, y + 0.04), (dummy_x + 0.145, y + 0.54), (dummy_x + 0.935, y + 0.54)):
+        rect(cell, M1, strip_x - 0.115, inn_y, strip_x + 0.115, top)
+    inn_x = dummy_x + 1.58
+    horizontal(cell, M1, inn_y, x + 0.82, inn_x + 0.13, 0.26)
+    for layer in (VIA1, VIA2, VIA3):
+        padded_via(cell, layer, inn_x, inn_y)
+
+    # out above
+    out_y = y + 2.3
+    strip_tap(cell, x + 0.145, y + 0.96, out_y, False)
+    return {"rst": (x + SD + 0.25, rst), "rst_n": (dummy_x + SD + 0.25, rst_n), "inn": (inn_x, inn_y),
+            "out": (x + 0.145, out_y), "box": (x, inn_y - 0.16, inn_x + 0.13, out_y + 0.16)}
+
+
+def slot_near(slots, x):
+    """The free riser position nearest to x, taken."""
+    best = min(slots, key=lambda slot: abs(slot - x))
+    slots.remove(best)
+    return best
+
+
 def draw_cds(library):
     cell = library.new_cell("cds")
+
+    # trim array
+    rows = [line.split() for line in TRIM_MAP.strip().splitlines()][::-1]
+    columns = len(rows[0])
+
+    def plate_net(token):
+        if token == "..":
+            return None
+        name = "PLATE" if token[0] == "u" else "COMPLEMENT"
+        return "BH" if token == "uh" else name + token[1]
+
+    tracks = []
+    for column in range(columns):
+        nets = []
+        for row in rows:
+            net = plate_net(row[column])
+            if net and net not in nets:
+                nets.append(net)
+        slots = TRACKS if len(nets) > 2 else (TRACKS[0], TRACKS[2])
+        tracks.append(dict(zip(nets, slots)))
+
+    bus_y = {net: BUS_TOP - i * BUS_PITCH for i, net in enumerate(BUS)}
+    bus_x = {net: [] for net in BUS}
+
+    # units, and their m2 tracks down to the bus
+    for column in range(columns):
+        x = column * UNIT_PITCH_X
+        for row, tokens in enumerate(rows):
+            net = plate_net(tokens[column])
+            trim_unit(cell, x, row * UNIT_PITCH_Y, tracks[column].get(net))
+        for net, slot in tracks[column].items():
+            top = max(r for r, tokens in enumerate(rows) if plate_net(tokens[column]) == net)
+            vertical(cell, M2, x + slot, bus_y[net] - 0.16, top * UNIT_PITCH_Y - 0.065, 0.28)
+            single_cut(cell, VIA1, x + slot, bus_y[net])
+            bus_x[net].append(x + slot)
+
+    # top plates: ground rows out to a spine at each side. The inn units get a grid with a line in every
+    # column gap, so that each unit has the same inn metal beside it as the units next to the spine.
+    width = (columns - 1) * UNIT_PITCH_X + 1
+    centre = width / 2
+    left_spine = (-1.4, -0.6)
+    right_spine = (width + 0.6, width + 1.4)
+    inn_rows = [row for row, tokens in enumerate(rows) if tokens[1][0] == "u"]
+    inn_bottom = inn_rows[0] * UNIT_PITCH_Y - 0.89
+    inn_top = inn_rows[-1] * UNIT_PITCH_Y + 1.89
+    gaps = [column * UNIT_PITCH_X + 1.74 for column in range(columns - 1)]
+    for x in gaps:
+        vertical(cell, M4, x, inn_bottom, inn_top, 0.6)
+    for row in range(len(rows)):
+        y = row * UNIT_PITCH_Y + 0.5
+        if row in inn_rows:
+            horizontal(cell, M4, y, gaps[0], gaps[-1], 0.4)
+            horizontal(cell, M4, y, left_spine[0], 0.5, 0.4)
+            horizontal(cell, M4, y, width - 0.5, right_spine[1], 0.4)
+        elif row < inn_rows[0]:
+            horizontal(cell, M4, y, left_spine[0], right_spine[1], 0.4)
+        else:
+            horizontal(cell, M4, y, left_spine[0], centre - 0.9, 0.4)
+            horizontal(cell, M4, y, centre + 0.9, right_spine[1], 0.4)
+
+    # main capacitors; x0, y0, x1, y1 is the outer capm edge of their dummy ring. The gap under the
+    # ring holds the inn stack's m3, 1.34 um from the capm on either side.
+    top_capm = (len(rows) - 1) * UNIT_PITCH_Y + 1
+    main_x = centre - MAIN_SIDE / 2 - 2 * MAIN_PITCH
+    y0 = top_capm + 3.34
+    main_y = y0 + 1 + PLATE_TAB + 1.34
+    x0 = main_x - 1.48 - 1
+    x1 = main_x + 4 * MAIN_PITCH + MAIN_SIDE + 1.48 + 1
+    y1 = main_y + MAIN_SIDE + PLATE_TAB + 1.34 + 1
+    for unit in range(5):
+        main_unit(cell, main_x + unit * MAIN_PITCH, main_y)
+
+    # inn bridges between the units, half a bridge at the row's ends and, under each cin, a twin of
+    # the spine that enters cf, so that every unit has the same inn metal over its plate's margin
+    exit_y = main_y + MAIN_SIDE / 2
+    for unit, name in enumerate(MAIN_MAP.split()):
+        x = main_x + unit * MAIN_PITCH
+        horizontal(cell, M4, exit_y, x - 0.74, x + 0.075, 0.8)
+        horizontal(cell, M4, exit_y, x + MAIN_SIDE - 0.075, x + MAIN_SIDE + 0.74, 0.8)
+        if name == "cin":
+            rect(cell, M4, x + MAIN_SIDE / 2 - 0.3, y0 + 1.3, x + MAIN_SIDE / 2 + 0.3, main_y + 0.1)
+
+    # dummy ring on one m3 plate, its strips split where inn crosses
+    for box in ((x0 - 0.44, y0 - 0.44, x1 + 0.44, y0 + 1.14), (x0 - 0.44, y1 - 1.14, x1 + 0.44, y1 + 0.44),
+                (x0 - 0.44, y0 - 0.44, x0 + 1.14, y1 + 0.44), (x1 - 1.14, y0 - 0.44, x1 + 0.44, y1 + 0.44)):
+        rect(cell, M3, *box)
+    spine = (centre - 0.3, centre + 0.3)
+    ring_piece(cell, x0, y0, spine[0] - 0.375, y0 + 1, "down")
+    ring_piece(cell, spine[1] + 0.375, y0, x1, y0 + 1, "down")
+    ring_piece(cell, x0, y1 - 1, x1, y1, "up")
+    ring_piece(cell, x0, y0 + 2.48, x0 + 1, y1 - 2.48, "left")
+    ring_piece(cell, x1 - 1, y0 + 2.48, x1, exit_y - 0.4 - 0.375, "right")
+    ring_piece(cell, x1 - 1, exit_y + 0.4 + 0.375, x1, y1 - 2.48, "right")
+
+    # inn: spine from the trim rows to cf, exit to the right over the ring's m3
+    rect(cell, M4, spine[0], inn_bottom, spine[1], main_y + 1)
+    rect(cell, M4, main_x + 4 * MAIN_PITCH + MAIN_SIDE - 0.075, exit_y - 0.4, x1 + 1, exit_y + 0.4)
+    rect(cell, M3, x1 + 0.44, exit_y - 0.5, x1 + 1, exit_y + 0.5)
+    pin(cell, M4, "INN", x1 + 0.5, exit_y - 0.4, x1 + 1, exit_y + 0.4)
+
+    # col from the tabs of the cin units, under the ring's top strip to a pin above it
+    col_y = y1 - 0.6
+    cin = [unit for unit, name in enumerate(MAIN_MAP.split()) if name == "cin"]
+    for unit in cin:
+        x = main_x + unit * MAIN_PITCH
+        for offset in (0.6, 1.3, 2.0):
+            single_cut(cell, VIA2, x + offset, main_y + MAIN_SIDE + 0.25)
+        rect(cell, M2, x + 0.4, main_y + MAIN_SIDE + 0.065, x + 2.2, main_y + MAIN_SIDE + 0.435)
+        vertical(cell, M2, x + 1.3, main_y + MAIN_SIDE + 0.065, col_y + 0.25, 0.5)
+    horizontal(cell, M2, col_y, main_x + 1.05, main_x + cin[-1] * MAIN_PITCH + 1.55, 0.5)
+    col_x = main_x + MAIN_PITCH + 1.3
+    vertical(cell, M2, col_x, col_y, y1 + 1.69, 0.5)
+    via2_drop(cell, col_x, y1 + 1.69)
+    pin(cell, M3, "COL", col_x - 0.25, y1 + 1.44, col_x + 0.25, y1 + 1.94)
+
+    # reset switch and dummy below cf, left of the spine
+    reset_y = main_y - 4.18
+    reset = reset_switch(cell, centre - 5.08, reset_y)
+    reset_ring = ring(cell, "n", *reset["box"])
+    inn_x, inn_y = reset["inn"]
+    rect(cell, M4, inn_x - 0.25, inn_y - 0.25, spine[1], inn_y + 0.25)
+
+    # ground shield under the inn spine and stub, joined to the ring's m3 and the switch's tap ring
+    rect(cell, M3, inn_x + 0.55, top_capm + 1.39, spine[1] + 0.6, y0)
+    for layer in (VIA1, VIA2):
+        padded_via(cell, layer, reset_ring[2], y0 - 0.8)
+
+    # out from cf's lower tab to the reset switch and a pin at the left edge
+    out_y = reset["out"][1]
+    cf_x = main_x + 2 * MAIN_PITCH + 0.48
+    via2_drop(cell, cf_x, main_y - 0.25)
+    vertical(cell, M2, cf_x, out_y, main_y - 0.25, 0.3)
+    edge_x = x0 - 0.44 - 1.6
+    horizontal(cell, M2, out_y, edge_x - 0.14, cf_x + 0.15, 0.3)
+    via2_drop(cell, edge_x, out_y)
+    pin(cell, M3, "OUT", edge_x - 0.25, out_y - 0.25, edge_x + 0.25, out_y + 0.25)
+
+    # reset clocks left, then down the left edge
+    pin_y = SWITCH_Y - 2.56 - 0.67 - 0.4
+    rst_x, rst_y = reset["rst"]
+    rst_n_x, rst_n_y = reset["rst_n"]
+    rst_n_line = rst_y + 0.5
+    for name, line_x, line_y in (("PH_RST", edge_x + 1.5, rst_y), ("PH_RST_N", edge_x + 1.0, rst_n_line)):
+        vertical(cell, M2, line_x, pin_y, line_y + 0.13, 0.28)
+        pin(cell, M2, name, line_x - 0.14, pin_y, line_x + 0.14, pin_y + 0.5)
+    horizontal(cell, M2, rst_y, edge_x + 1.5 - 0.14, rst_x, 0.26)
+    vertical(cell, M2, rst_n_x, rst_n_y, rst_n_line, 0.2)
+    horizontal(cell, M2, rst_n_line, edge_x + 1.0 - 0.14, rst_n_x + 0.1, 0.26)
+
+    # switch rows under the bus, risers between the array's tracks
+    slots = []
+    for column in range(columns):
+        x = column * UNIT_PITCH_X
+        if len(tracks[column]) < 3:
+            slots.append(x + 0.5)
+        if column < columns - 1:
+            slots += [x + 1.45, x + 2.03]
+    taps = {net: [] for net in REFERENCE_LINES}
+    risers = []
+    for bit in range(6):
+        x = SWITCH_X + bit * SWITCH_PITCH
+        plate = slot_near(slots, x + 1.725)
+        complement = slot_near(slots, x + 4.3)
+        found = plate_switches(cell, x, SWITCH_Y, plate, complement, pin_y)
+        risers += [(f"PLATE{bit}", plate, SWITCH_Y + LINE_PLATE),
+                   (f"COMPLEMENT{bit}", complement, SWITCH_Y + LINE_COMPLEMENT)]
+        for name, pin_x in zip((f"LOW{bit}", f"HIGH{bit}"), found["pins"]):
+            pin(cell, M2, name, pin_x - 0.1, pin_y, pin_x + 0.1, pin_y + 0.5)
+        for net in REFERENCE_LINES:
+            taps[net] += found[net]
+    half_x = SWITCH_X + 6 * SWITCH_PITCH
+    half = slot_near(slots, half_x + 0.935)
+    found = half_switches(cell, half_x, SWITCH_Y, half, pin_y)
+    risers.append(("BH", half, SWITCH_Y + LINE_COMPLEMENT))
+    for name, pin_x in zip(("HALF_MID", "HALF_LOW"), found["pins"]):
+        pin(cell, M2, name, pin_x - 0.1, pin_y, pin_x + 0.1, pin_y + 0.5)
+    for net in REFERENCE_LINES:
+        taps[net] += found[net]
+    for net, x, y in risers:
+        vertical(cell, M2, x, y, bus_y[net] + 0.16, 0.28)
+        single_cut(cell, VIA1, x, bus_y[net])
+        bus_x[net].append(x)
+    for net in BUS:
+        horizontal(cell, M1, bus_y[net], min(bus_x[net]) - 0.16, max(bus_x[net]) + 0.16, 0.26)
+
+    # reference lines on m3 to pins at the right end
+    for i, (net, height) in enumerate(REFERENCE_LINES.items()):
+        stub = half_x + 2.6 + 0.6 * i
+        horizontal(cell, M3, SWITCH_Y + height, min(taps[net]) - 0.25, stub + 0.25, 0.5)
+        via2_drop(cell, stub, SWITCH_Y + height)
+        vertical(cell, M2, stub, pin_y, SWITCH_Y + height, 0.28)
+        pin(cell, M2, net, stub - 0.14, pin_y, stub + 0.14, pin_y + 0.5)
+
+    # ground: tap ring of the switches, tied to both spines, and the pin
+    switch_ring = ring(cell, "n", -0.5, SWITCH_Y - 2.56, width + 0.44, SWITCH_Y + 3.66)
+    for spine_x0, spine_x1 in (left_spine, right_spine):
+        rect(cell, M4, spine_x0, switch_ring[3] - 0.4, spine_x1, y0 + 0.1)
+        for layer in (VIA1, VIA2, VIA3):
+            padded_via(cell, layer, (spine_x0 + spine_x1) / 2, switch_ring[3] - 0.145)
+    ground_x = width - 0.2
+    padded_via(cell, VIA1, ground_x, switch_ring[1] + 0.145)
+    vertical(cell, M2, ground_x, pin_y, switch_ring[1] + 0.145, 0.28)
+    pin(cell, M2, "GND", ground_x - 0.14, pin_y, ground_x + 0.14, pin_y + 0.5)
     return cell
 
 
