@@ -4,7 +4,7 @@ CONFIG := signoff/column.toml
 CORNER ?= tt
 HARNESS := build/rtl/col_cal_harness.vvp
 
-.PHONY: all setup rtl layout extract tables sizes read test signoff sim mismatch crossings clean
+.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings clean
 
 all: rtl
 
@@ -22,6 +22,11 @@ $(HARNESS): rtl/col_cal.sv benches/col_cal_harness.sv
 # the drawn cds stage, and the extracted netlists that the column's benches simulate
 layout: setup
 	$(PYTHON) layout/cds_stage.py build/gds
+
+# the layout pictures in doc/, drawn by KLayout from the built GDS
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+pictures: layout
+	for cell in ota cds; do $(PYTHON_KLAYOUT) layout/picture.py build/gds/$$cell.gds doc/layout_$$cell.png 480 || exit 1; done
 
 extract: layout
 	$(SIGNOFF) extract signoff/ota.toml ota
