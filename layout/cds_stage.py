@@ -543,7 +543,8 @@ LINE_HIGH = 1.95
 LINE_LOW = 2.45
 LINE_COMPLEMENT = 2.95
 LINE_PLATE = 3.5
-REFERENCE_LINES = {"VTL": -0.8, "VTM": -1.6, "VTH": -2.4, "PH_AMP_N": -3.2}
+REFERENCE_LINES = {"VTL": -0.8, "VTM": -1.6, "VTH": -2.4, "PH_AMP_N": -4.0}
+SHIELD_LINE = -3.2
 
 CUT_SIDE = {MCON: 0.17, VIA1: 0.15, VIA2: 0.2, VIA3: 0.2}
 VIA_PADS = {VIA1: ((M1, 0.26, 0.32), (M2, 0.26, 0.32)),
@@ -919,6 +920,17 @@ def draw_cds(library):
 
     # ground: tap ring of the switches, tied to both spines, and the pin
     switch_ring = ring(cell, "n", -0.5, SWITCH_Y - 2.56, width + 0.44, SWITCH_Y + 3.66)
+
+    # ph_amp_n runs below a grounded m3 line on the ring, so that its edges reach no reference. Next to VTH
+    # it gave 4 fF, 4 pF over the array's columns.
+    shield_y = SWITCH_Y + SHIELD_LINE
+    horizontal(cell, M3, shield_y, min(taps["VTL"]) - 0.25, max(taps["VTH"]) + 0.25, 0.5)
+    ring_y = (switch_ring[1] + switch_ring[1] + TAP_WIDTH) / 2
+    for bit in range(7):
+        x = SWITCH_X + bit * SWITCH_PITCH - 0.385
+        padded_via(cell, VIA1, x, ring_y)
+        vertical(cell, M2, x, shield_y, ring_y, 0.26)
+        padded_via(cell, VIA2, x, shield_y)
     for spine_x0, spine_x1 in (left_spine, right_spine):
         rect(cell, M4, spine_x0, switch_ring[3] - 0.4, spine_x1, y0 + 0.1)
         for layer in (VIA1, VIA2, VIA3):

@@ -3,6 +3,8 @@
 python3 -m measure.couplings CELL NET NAME=NET[,NET...] ...  reads the cell's subcircuit in the netlist that
 $SIGNOFF_NETLIST names and prints, for each group, the largest coupling to one of its nets as NET_NAME_ff,
 each net of a group of several as NET_OTHER_ff, and the net's whole wiring capacitance as NET_total_ff.
+NAME=A-B/K prints |C(NET, A) - C(NET, B) / K| as NET_NAME_ff: the coupling to A that K units on B do not
+match, where A and B are plates of unit capacitors in the ratio 1 : K and every unit carries its own share.
 """
 
 import os
@@ -69,6 +71,13 @@ def report(text, cell, net, groups):
     figures = {}
     stem = net.lower()
     for name, members in groups:
+        if isinstance(members, tuple):
+            first, second, ratio = members
+            for member in (first, second):
+                if member.lower() not in nets:
+                    raise MeasureError(f"no net {member} in {cell}")
+            figures[f"{stem}_{name}_ff"] = abs(found.get(first.lower(), 0.0) - found.get(second.lower(), 0.0) / ratio) * 1e15
+            continue
         for member in members:
             if member.lower() not in nets:
                 raise MeasureError(f"no net {member} in {cell}")
@@ -86,8 +95,14 @@ def parse_groups(arguments):
     for argument in arguments:
         name, _, members = argument.partition("=")
         if not name or not members:
-            raise MeasureError(f"{argument}: write NAME=NET[,NET...]")
-        groups.append((name, [member for member in members.split(",") if member]))
+            raise MeasureError(f"{argument}: write NAME=NET[,NET...] or NAME=A-B/K")
+        balance = re.fullmatch(r"(\w+)-(\w+)/(\d+(?:\.\d+)?)", members)
+        if balance:
+            if float(balance[3]) <= 0:
+                raise MeasureError(f"{argument}: the ratio must be positive")
+            groups.append((name, (balance[1], balance[2], float(balance[3]))))
+        else:
+            groups.append((name, [member for member in members.split(",") if member]))
     if not groups:
         raise MeasureError("name at least one group")
     return groups

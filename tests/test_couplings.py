@@ -55,3 +55,25 @@ def test_needs_the_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(MeasureError):
         main(["cds", "INN", "out=OUT"])
+
+
+def test_imbalance_of_unit_plates_either_side():
+    # out 0.3 fF against col 0.4 fF over four units: 0.3 - 0.1
+    figures = report(NETLIST, "cds", "INN", [("imbalance", ("OUT", "COL", 4.0))])
+    assert figures["inn_imbalance_ff"] == pytest.approx(0.2)
+    heavier = NETLIST.replace("Cw4 INN COL 4e-16", "Cw4 INN COL 2e-15")
+    assert report(heavier, "cds", "INN", [("imbalance", ("OUT", "COL", 4.0))])["inn_imbalance_ff"] == pytest.approx(0.2)
+
+
+def test_imbalance_argument_is_read(monkeypatch, tmp_path, capsys):
+    path = tmp_path / "cds.spice"
+    path.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    main(["cds", "INN", "imbalance=OUT-COL/4", "out=OUT"])
+    printed = capsys.readouterr().out
+    assert "inn_imbalance_ff = 0.2" in printed
+    assert "inn_out_ff = 0.3" in printed
+    with pytest.raises(MeasureError):
+        main(["cds", "INN", "imbalance=OUT-COL/0"])
+    with pytest.raises(MeasureError):
+        main(["cds", "INN", "imbalance=OUT-VTM/4"])
