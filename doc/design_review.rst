@@ -208,7 +208,13 @@ Review of the first transistor-level cut
      - Once drawn, stray capacitance on INN is a gain error and an offset.
      - moderate
      - INN is shielded from OUT and every clock in the drawn stage, and the extracted couplings are reported.
-     - Not covered yet: the CDS stage is not drawn, and its layout stands in the pending list.
+     - cds.toml rows inn_imbalance and inn_to_clock and the couplings bench, and the cds_gain bench: in the
+       extracted cds cell INN couples 0.302 fF to OUT and 0.762 fF to COL beyond what each capacitor unit
+       carries of its own (Magic counts 4.356 fF a 6.92 um unit), so the coupling to OUT that Cin's units do
+       not match is 0.112 fF (row limit 0.25 fF), the largest coupling to a clock is 0.063 fF to PH_RST_N and
+       0.040 fF to PH_RST (limit 0.1 fF; no other clock couples), and the gain from COL to OUT around a
+       schematic OTA is within 0.11 % of 4 at every corner. In the extracted OTA, INN has no wiring to OUT.
+       Figures from ``signoff run signoff/cds.toml`` and ``signoff run signoff/ota.toml`` of this revision.
    * - A10
      - After a saturated frame the soft reset leaves FD low, so the next full-scale frame reads low.
      - minor

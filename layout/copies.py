@@ -1,11 +1,21 @@
 """An extracted netlist with the copies parameter of the schematics, so that benches can lump many columns.
 
 python3 layout/copies.py IN OUT: the subcircuit gets copies=1, every kit device m={copies} mult={copies}
-and every capacitor m={copies}. Nothing else changes.
+and every capacitor m={copies}. Magic names a poly resistor by the kit's fixed-width wrapper
+(sky130_fd_pr__res_high_po_0p35); it is written as the wrapper's own body, the scalable resistor with that
+width, because a wrapper instance with m=1023 left the lumped columns' bias resistors unscaled in ngspice.
+Nothing else changes.
 """
 
+import re
 import sys
 from pathlib import Path
+
+WRAPPER = re.compile(r"\bsky130_fd_pr__res_(high|xhigh)_po_(\d)p(\d+)\b")
+
+
+def unwrap(line):
+    return WRAPPER.sub(lambda match: f"sky130_fd_pr__res_{match[1]}_po w={match[2]}.{match[3]}", line)
 
 
 def with_copies(text):
@@ -24,7 +34,7 @@ def with_copies(text):
         elif words[0][0] in "Xx":
             if not any(word.startswith("sky130_fd_pr__") for word in words):
                 raise ValueError(f"not a kit device: {line}")
-            lines.append(line + " m={copies} mult={copies}")
+            lines.append(unwrap(line) + " m={copies} mult={copies}")
             elements += 1
         elif words[0][0] in "Cc" and len(words) == 4:
             lines.append(line + " m={copies}")

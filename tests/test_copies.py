@@ -39,3 +39,12 @@ def test_unknown_lines_fail():
         with_copies(with_copies(NETLIST))
     with pytest.raises(ValueError):
         with_copies("")
+
+
+def test_fixed_width_resistor_is_written_as_its_scalable_body():
+    text = with_copies(NETLIST.replace("X0 A B sky130_fd_pr__cap_mim_m3_1 l=1 w=1",
+                                       "X0 A B GND sky130_fd_pr__res_high_po_0p35 l=10.825"))
+    assert "X0 A B GND sky130_fd_pr__res_high_po w=0.35 l=10.825 m={copies} mult={copies}" in text
+    assert "_0p35" not in text
+    assert "sky130_fd_pr__res_high_po w=5.73 l=2" in with_copies(
+        NETLIST.replace("sky130_fd_pr__cap_mim_m3_1 l=1 w=1", "GND sky130_fd_pr__res_high_po_5p73 l=2"))
