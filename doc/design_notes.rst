@@ -527,6 +527,41 @@ No clock other than the two reset phases couples to INN. DRC took 6.8 s of CPU, 
      - 60.69 fF
      -
 
+PH_AMP_N beside the trim references
+   The first drawing ran PH_AMP_N on metal3 0.3 um from VTH along the whole switch row, 4.1 fF a column and
+   4.2 pF over the array's columns, so every PH_AMP edge kicked VTH through the other columns. PH_AMP_N now runs
+   below a grounded metal3 line on the switch ring, and its coupling to VTH is 0.64 fF (VTM 1.42 fF, mostly the
+   gate bar over VTM's strip between the two PH_AMP_N gates of each bit).
+
+Unit fringe counted as wiring on INN
+   The first coupling rows held Magic's INN-to-OUT and INN-to-COL wiring to 0.5 and 1 fF, but Magic counts each
+   unit's top-plate metal over its own bottom plate as wiring (4.356 fF for a lone 6.92 um unit), so the rows read
+   4.66 and 18.2 fF although the units match. That share belongs to Cf and Cin as drawn and cancels in their
+   ratio. The row inn_imbalance holds |C(INN, OUT) - C(INN, COL) / 4|, the part that moves the gain, to 0.25 fF,
+   the tighter of the two first limits on the common scale, and the cds_gain bench measures the gain itself.
+
+Extracted core in the column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction without the copies parameter
+   Magic's flat netlist has no parameters, so a column lumped over 1023 copies cannot instance it (ngspice stops
+   with a parameter mismatch). ``layout/copies.py`` gives the extracted subcircuit copies=1 and every device and
+   capacitor m={copies}, as the schematics have, and the column's configuration simulates that netlist
+   (``make extract``). signoff's own check holds it to Magic's capacitance.
+
+Lumped columns unbiased through the resistor wrapper
+   With the extracted OTA the dark read at tt went from 0.34 to 1.06 % of full scale, the trim at ss_cold left
+   2.97 mV (limit 2.5 mV) after a non-monotonic search, and the settling error at ss_hot rose from 0.021 to
+   0.176 %. The OTA alone matched its schematic in bias, gain and margin, and the error appeared only when the
+   column under test and the other columns both took the extracted OTA. Removing the wiring capacitance, the
+   dummies, the junction areas or the drain and source order, and changing the integration method, the time step
+   or reltol, changed nothing. Magic names each bias resistor segment by the kit's fixed-width wrapper
+   (sky130_fd_pr__res_high_po_0p35), and with m=1023 on that wrapper the other columns' IB_OTA sat at 0.4 mV
+   instead of 1.31 V in the settle bench, so their 1023 OTAs ran unbiased and disturbed VREF. ``layout/copies.py``
+   now writes each such segment as the wrapper's body, sky130_fd_pr__res_high_po with w = 0.35 um. The dark read
+   is then 0.41 % at tt, the trim 0.11 mV at ss_cold and the settling error 0.031 % at ss_hot (single
+   ``signoff sim`` runs).
+
 Runs outside CI
 ---------------
 
@@ -557,11 +592,13 @@ Pixel mismatch
 CPU time
 --------
 
-User CPU time of each bench at tt, schematic, from one ``signoff sim`` each with eight of them running at once
-on 8 cores (crosstalk and linearity from runs of their own). The whole ``signoff run signoff/column.toml`` of this
-revision took 19 minutes 47 seconds on 8 cores, within the 30 minutes of CI, but 151 CPU minutes against the
-plan's 60. The read and trim benches miss their budgets because the other 1023 columns, one column scaled by
-1023, double the devices that every step solves, and the trim bench runs 33 times (30 samples at tt).
+User CPU time of each bench at tt with the ota and cds cells extracted, from one ``signoff sim`` each with eight
+of them running at once on 8 cores (cmp_offset and cmp_loop from the schematic revision, not run again). The
+extracted cells add 20 to 75 % to each bench. The whole runs of signoff/ota.toml and signoff/cds.toml (DRC,
+LVS, extraction and their benches at four corners) took 9 and 15 s of user CPU. Before the layout, the whole
+``signoff run signoff/column.toml`` took 19 minutes 47 seconds on 8 cores and 151 CPU minutes against the plan's
+60. The read and trim benches miss their budgets because the other 1023 columns, one column scaled by 1023,
+double the devices that every step solves, and the trim bench runs 33 times (30 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -570,31 +607,31 @@ plan's 60. The read and trim benches miss their budgets because the other 1023 c
      - CPU time
      - Budget
    * - read (80 us with co-simulation)
-     - 139 s
+     - 154 s
      - 120 s, missed
    * - trim, one mismatch sample (60 us with co-simulation)
-     - 128 s
+     - 147 s
      - 60 s, missed
    * - linearity (70 us)
-     - 25 s
+     - 44 s
      - 180 s
    * - cmp_offset (14 runs of 10 us at reltol 1e-5)
      - 66 s
      -
    * - crosstalk (five 30.9 us runs and one of 15.9 us)
-     - 70 s
+     - 98 s
      -
    * - array (65 us, then the first 35 us again with the other rows' PC gates off the line)
-     - 48 s
+     - 60 s
      -
    * - settle (10 us and 50 us)
-     - 22 s
+     - 31 s
      -
    * - noise (seven .noise runs and a DC step)
-     - 21 s
+     - 27 s
      -
    * - ota_loop
-     - 14 s
+     - 18 s
      -
    * - cmp_loop
      - 3 s

@@ -105,11 +105,12 @@ the locked limits.
 
 | Folder | Content |
 |---|---|
-| spice/ | one subcircuit a file: pixel, col_load, column_bias, array_bias, ota, cds, trim_bit, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level of one column that benches include |
+| spice/ | one subcircuit a file: pixel, col_load, column_bias, array_bias, ota, cds, trim_switch, cds_logic, trim_decode, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level of one column that benches include |
+| layout/ | the gdstk script that draws ota and cds, the KLayout picture script, and the step that gives Magic's extraction the schematics' copies parameter |
 | rtl/ | col_cal, the power-up calibration logic |
 | benches/ | ngspice decks, one a bench; the array around one column, the co-simulation of col_cal and its harness |
 | measure/ | the measurements that the benches' post steps run |
 | sizing/ | the gm/ID table generator, the sizing scripts of each block, the MIM area count, the row trend of the global sample, and the crossing corners |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the column's sign-off configuration with the locked limits, the analog configurations of the drawn ota and cds cells, and the pending list |
 | tests/ | tests of the measurements and the logic, and the planted faults |
 | doc/ | design review, design notes |
