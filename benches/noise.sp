@@ -121,15 +121,16 @@ noise v(out) vnoise dec 20 1 1g
 setplot noise9
 wrdata amplify_psd.txt onoise_spectrum
 
-* references, no longer held quiet
+* references, no longer held quiet. Their 500 pF leave under 0.1 % of the variance above 100 MHz, where the
+* fully-on trim switches' negative thermal noise of the kit took VTM's density to nan near 1 GHz at ff_cold.
 alter cquiet_vref c=1e-18
 alter cquiet_vth c=1e-18
 alter cquiet_vtm c=1e-18
 alter cquiet_vtl c=1e-18
-noise v(vref) vnoise dec 20 1 1g
+noise v(vref) vnoise dec 20 1 100meg
 setplot noise11
 wrdata vref_psd.txt onoise_spectrum
-noise v(xarr.vtm) vnoise dec 20 1 1g
+noise v(xarr.vtm) vnoise dec 20 1 100meg
 setplot noise13
 wrdata vtm_psd.txt onoise_spectrum
 .endc

@@ -562,6 +562,21 @@ Lumped columns unbiased through the resistor wrapper
    is then 0.41 % at tt, the trim 0.11 mV at ss_cold and the settling error 0.031 % at ss_hot (single
    ``signoff sim`` runs).
 
+Reference noise read as nan at ff_cold
+   With the extracted cells the .noise of VTM ended in nan at 1 GHz at ff_cold, where the kit's negative thermal
+   noise of the fully-on trim switches outweighs the rest of the density (5.99e-13 V/sqrt(Hz) at 891 MHz), and the
+   noise post step refused the file, so the whole run had no noise figure. The VREF and VTM runs now stop at
+   100 MHz. In the run that failed, the variance above 100 MHz was under 0.1 % of each reference's total at every
+   corner, and at ff_cold the read noise is 333.5 uV rms as before.
+
+Crosstalk margin with the extracted cells
+   The crosstalk row rose from 0.045 % of full scale (tt, schematic) to 0.097 % (ff_cold) against its 0.1 %
+   limit. The four cases (other columns dark, bright, at code 0 and at code 63) lie within 0.01 % of each other,
+   so the margin goes to the presence of the other 1023 extracted columns on the shared lines rather than to what
+   they read or hold. Its cause is not isolated yet; the candidates are the clock couplings that remain on the
+   references (PH_AMP_N 1.4 fF to VTM, 0.6 fF to VTH and 0.5 fF to VTL a column) and the plate and complement
+   nets' unequal wiring (7.6 to 50 fF a net).
+
 Runs outside CI
 ---------------
 

@@ -109,7 +109,7 @@ Second review
        after the supply ramp at ss_hot, and the trim ladder's time constant is about 0.4 us. The trim and read
        benches start from the supply ramp and release reset at the end of the ramp, the earliest permitted time,
        and the trim bench prints how far VREF and VTM still move between the first decision and the checked row
-       (``trim.ref_drift_mv``, 0.03 to 0.06 mV over the corners).
+       (``trim.ref_drift_mv``, 0.03 to 0.10 mV over the corners).
      - offset_trimmed (30 samples at tt) and the project's row trim_corners (every corner); read_typical.
    * - R2
      - C2 sampled with the row deselected takes SF2's gate charge when the row is selected, a dark read of about
@@ -148,7 +148,7 @@ Review of the first transistor-level cut
      - column_bias drives the line with a native follower of sixteen replica units, on only while PC_EN is high,
        its sink a copy of the replica load rather than a mirror of VBN, and the replica's mirror gate held while
        PC_EN is high. PC_EN rises with the global sample, 2 us before the reset sample.
-     - The project's row pc_line (array bench): 0.11 % of full scale worst (ff_cold) against 0.25 %. PC moves by
+     - The project's row pc_line (array bench): 0.082 % of full scale worst (tt) against 0.25 %. PC moves by
        1 uV or less between the samples. Every bench carries the other rows' PC gates on the line.
    * - A2
      - S2 driven as a global clock merges every other row's signal with its reset level at the first read.
@@ -164,16 +164,19 @@ Review of the first transistor-level cut
        source and drain on COL) takes from C1 the charge that SF2 takes from C2, so both samples shift alike. The
        1 to 16 row trend (``sizing/rows.py``) confirmed the lumped pixel of the other rows, which every bench
        carries. The reasons for the choice are in the design notes (Pixel).
-     - The project's row global_sample: 0.049 % of full scale worst (ss_cold) against 0.5 %.
+     - The project's row global_sample: 0.086 % of full scale worst (ff_cold) against 0.5 %.
    * - A4
      - Per-column references held 31 pF of MIM a column, and shared references took a code-dependent charge, so
        one column's read depended on the others' images and codes.
      - serious
      - array_bias drives VREF, VTL, VTM and VTH once for the array (2.8 mA, 500 pF on each line), and every trim
        unit has a complement unit switched the other way on a fixed plate, so a column's charge from the
-       references does not depend on its code. The column's MIM is 1,477 um2 (``sizing/mim_area.py``).
+       references does not depend on its code. The column's MIM is 1,477 um2 of devices (``sizing/mim_area.py``),
+       1,597 um2 as drawn with the cds cell's dummies.
      - The project's row crosstalk (other columns all dark, all bright, at code 0 and at code 63 against the
-       column alone): 0.045 % of full scale worst (tt) against 0.1 %.
+       column alone): 0.097 % of full scale worst (ff_cold) against 0.1 %, from 0.045 % (tt) before the ota and cds
+       were extracted; the four cases lie within 0.01 % of each other, so the margin is lost to the other columns'
+       presence rather than to their images or codes.
    * - A5
      - The static latch could flip with its input held, because a node floated while it was transparent.
      - serious
@@ -195,7 +198,7 @@ Review of the first transistor-level cut
        next SHR.
      - moderate
      - PH_RST stays high and PH_AMP low for the whole global sample in every bench.
-     - settling: 0.021 % of full scale worst (ss_hot) against 0.2 %.
+     - settling: 0.031 % of full scale worst (ss_hot) against 0.2 %, on the extracted ota and cds.
    * - A8
      - The noise estimate took SF2's gain as 1 and C1's spectrum for both samples.
      - moderate
@@ -208,13 +211,14 @@ Review of the first transistor-level cut
      - Once drawn, stray capacitance on INN is a gain error and an offset.
      - moderate
      - INN is shielded from OUT and every clock in the drawn stage, and the extracted couplings are reported.
-     - cds.toml rows inn_imbalance and inn_to_clock and the couplings bench, and the cds_gain bench: in the
-       extracted cds cell INN couples 0.302 fF to OUT and 0.762 fF to COL beyond what each capacitor unit
-       carries of its own (Magic counts 4.356 fF a 6.92 um unit), so the coupling to OUT that Cin's units do
-       not match is 0.112 fF (row limit 0.25 fF), the largest coupling to a clock is 0.063 fF to PH_RST_N and
-       0.040 fF to PH_RST (limit 0.1 fF; no other clock couples), and the gain from COL to OUT around a
-       schematic OTA is within 0.11 % of 4 at every corner. In the extracted OTA, INN has no wiring to OUT.
-       Figures from ``signoff run signoff/cds.toml`` and ``signoff run signoff/ota.toml`` of this revision.
+     - Rows inn_imbalance and inn_to_clock of the cds configuration, the cds_gain bench, and settling and
+       offset_trimmed on the extracted core. In the extracted cds cell INN has 4.658 fF of wiring to OUT and
+       18.186 fF to COL, nearly all of it each unit's top plate over its own bottom plate (4.356 fF in an
+       extraction of one 6.92 um unit drawn by the same script), so the coupling to OUT that Cin's units do not match is 0.112 fF (limit 0.25 fF). The
+       largest coupling to a clock is 0.063 fF to PH_RST_N and 0.040 fF to PH_RST (limit 0.1 fF); no other
+       clock couples. The gain from COL to OUT around a schematic OTA is within 0.105 % of 4 at every corner,
+       and in the extracted OTA INN has no wiring to OUT. Figures from ``signoff run signoff/cds.toml`` and
+       ``signoff run signoff/ota.toml`` of this revision.
    * - A10
      - After a saturated frame the soft reset leaves FD low, so the next full-scale frame reads low.
      - minor
@@ -260,4 +264,4 @@ Review of the array revision
      - The offset budget carries 0.5 mV of decision noise. The model's 200-sample calibration adds each
        decision's noise.
      - Not covered yet: the model is not built, and it stands in the pending list. The noiseless trim bench gives
-       0.45 mV worst over 30 samples (offset_trimmed).
+       0.50 mV worst over 30 samples (offset_trimmed).

@@ -29,24 +29,25 @@ device is scaled by 1023, and the other 1023 columns as one column scaled the sa
 
 ## Results
 
-Figures on schematics with estimated junctions (no layout is extracted yet). Each comes from the whole
-`signoff run signoff/column.toml` of this revision, which ran every bench at tt, ss_hot, ss_cold and ff_cold, the
-trim bench also over 30 fixed-seed mismatch samples at tt and the comparator's offset bench likewise. The worst
-corner is named.
+Figures with the ota and cds cells simulated from their extracted layout (capacitance only) and every other block
+from its schematic with estimated junctions, so signoff labels them as schematic figures. Each comes from the
+whole `signoff run signoff/column.toml` of this revision, which ran every bench at tt, ss_hot, ss_cold and
+ff_cold, the trim bench also over 30 fixed-seed mismatch samples at tt and the comparator's offset bench likewise.
+The worst corner is named.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Read error after the power-up trim, worst of a dark and a bright row | 0.52 % of FS (ss_hot); 0.35 % at tt | 2 % | read |
-| Dark read error alone | 0.52 % of FS (ss_hot) | 2 % (own row) | read |
-| Supply current over a row, the column and its share of array_bias | 35.4 uA at tt | 60 uA | read |
-| Residual offset after trim, worst of 30 samples at tt | 0.45 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
-| Offset before trim, sigma of 30 samples | 0.84 mV at the bus | reported | trim |
-| Residual offset after trim without mismatch | 0.43 mV at the bus (ss_cold) | 2.5 mV (own row) | trim |
-| Trim LSB at the bus | 0.37 (ff_cold) to 0.67 mV (ss_hot) | | trim |
-| Deviation from a straight line over 0 to 0.6 V of FD swing | 0.14 % of FS (ss_cold) | 2 % | linearity |
-| Settling at SHS against the run with both phases 20 us longer | 0.021 % of FS (ss_hot) | 0.2 % | settle |
+| Read error after the power-up trim, worst of a dark and a bright row | 0.69 % of FS (ss_hot); 0.41 % at tt | 2 % | read |
+| Dark read error alone | 0.59 % of FS (ss_hot) | 2 % (own row) | read |
+| Supply current over a row, the column and its share of array_bias | 35.5 uA at tt | 60 uA | read |
+| Residual offset after trim, worst of 30 samples at tt | 0.50 mV at the bus | 2.5 mV, stretch 1.0 mV | trim |
+| Offset before trim, sigma of 30 samples | 0.88 mV at the bus | reported | trim |
+| Residual offset after trim without mismatch | 0.57 mV at the bus (ss_hot) | 2.5 mV (own row) | trim |
+| Trim LSB at the bus | 0.40 (ff_cold) to 0.70 mV (ss_hot) | | trim |
+| Deviation from a straight line over 0 to 0.6 V of FD swing | 0.13 % of FS (ss_cold) | 2 % | linearity |
+| Settling at SHS against the run with both phases 20 us longer | 0.031 % of FS (ss_hot) | 0.2 % | settle |
 | Read noise at the bus, estimate from .noise and kT/C | 366 uV rms (ss_hot); 349 uV at tt | 450 uV, stretch 350 uV | noise |
-| OTA phase margin, amplify and reset phases | 90.0 and 77.6 degrees (ff_cold) | 60 degrees | ota_loop |
+| OTA phase margin, amplify and reset phases | 90.0 and 76.8 degrees (ff_cold) | 60 degrees | ota_loop |
 | Comparator auto-zero loop phase margin | 99.8 degrees (ff_cold) | 60 degrees | cmp_loop |
 | Comparator threshold against VREF after auto-zero, worst of 30 samples at tt | 0.16 mV at OUT | 0.25 mV (own row) | cmp_offset |
 | Comparator threshold without mismatch | 0.094 mV at OUT (ff_cold) | 0.25 mV (own row) | cmp_offset |
@@ -61,23 +62,52 @@ missed at ss_hot, where the bus term of the smallest SF2 (203 uV) is the largest
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Dark read with every row selected in the global sample against one pixel selected | 0.049 % of FS (ss_cold) | 0.5 % (own row) | array |
-| Read with the other 1023 rows' PC gates on the line against without | 0.11 % of FS (ff_cold) | 0.25 % (own row) | array |
+| Dark read with every row selected in the global sample against one pixel selected | 0.086 % of FS (ff_cold) | 0.5 % (own row) | array |
+| Read with the other 1023 rows' PC gates on the line against without | 0.082 % of FS (tt) | 0.25 % (own row) | array |
 | Two rows on one bus read in turn, each its own frame | 0.078 % of FS (ss_hot) | 0.25 % (own row) | array |
-| A column's read with the other columns all dark, all bright, at code 0 or at code 63, against alone | 0.045 % of FS (tt) | 0.1 % (own row) | crosstalk |
-| MIM of one column outside the pixel (ota 246, cds 366, comparator 764, column_bias 100 um2) | 1,477 um2 | 1,500 um2 | `python3 sizing/mim_area.py` |
+| A column's read with the other columns all dark, all bright, at code 0 or at code 63, against alone | 0.097 % of FS (ff_cold) | 0.1 % (own row) | crosstalk |
+| MIM of one column outside the pixel as drawn (ota 246, cds 487 with its dummies, comparator 764, column_bias 100 um2) | 1,597 um2 (1,477 um2 of devices) | 1,500 um2, missed | `python3 sizing/mim_area.py`, the drawn capm |
 | MIM of the pixel | 97 um2 | | `python3 sizing/mim_area.py` |
 | array_bias: supply current, and MIM for the whole array | 2.83 mA at tt; 1.04 mm2 | 5 mA | read |
 
-Outside CI, every row also held at the crossings of the ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at
+Outside CI, on the schematic revision before the layout (not run again on the extracted core), every row also held at the crossings of the ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at
 3.0 V and -20 C with resistors and capacitors high, tt at 3.0 V and 85 C; `make crossings`), an over-exposed pixel
 reads bright with 0.18 % of FS of image lag at most (tt, ss_cold and ss_hot), and the read over 30 mismatch samples
 at tt gives a dark-read spread of 0.22 mV and a spread of 0.15 mV in the offset left by the trim (`make mismatch`).
-The commands and figures are in doc/design_notes.rst. The model, the logic's bench, reset test and flow, and the
-drawn CDS stage are not built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with VREF,
+The commands and figures are in doc/design_notes.rst. The model, the logic's bench, reset test and flow are not
+built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with VREF,
 the bus, and the trim code that col_cal sets from 25 us to 55 us; the dark frame's global sample starts at 60 us):
 
 ![row read at tt](doc/read_tt.png)
+
+## Layout
+
+The CDS stage's analog core is drawn by `layout/cds_stage.py` with gdstk and checked by signoff in KLayout's
+deck, Magic's full rules and netgen (`signoff/ota.toml`, `signoff/cds.toml`). The column's benches simulate
+Magic's extraction of both cells (capacitance only), given the schematics' copies parameter by
+`layout/copies.py` so that the other 1023 columns take it too (`make extract`). The phase inverters, the bit
+decode and the half-unit drive (cds_logic with one trim_decode a bit) stay schematic, as do the pixel, the
+loads, the biases, the comparator and the level shifters.
+
+| Cell | Size | Content |
+|---|---|---|
+| ota | 30.9 x 46.2 um, 1,429 um2 | input pair of 4 x 7.5 um fingers a side in one diffusion in the order AA BBBB AA with end dummies, in a well on TAIL; mirror and tail units in one VDDA row with dummies; sinks and nmos cascodes in one diffusion; each pmos cascode in its own well on its source; bias resistors as 14 and 34 high-po segments under VBP's MIM, VBN's MIM over the nmos row; guard rings on every group |
+| cds | 48.8 x 53.1 um, 2,590 um2 | Cin's four units and Cf in one row (Cin Cin Cf Cin Cin) inside a ring of dummy strips; the 64 INN trim units (bits 0 to 5 and the half unit) in a common-centroid block surrounded by the 63 complement units and 17 GND dummies; one row of six plate-switch groups and the half unit's switches in a ptap ring; the reset switch and its dummy beside Cf |
+
+INN runs on metal4 over its own top plates, with a grounded metal3 shield under the spine that leaves the trim
+array. Magic counts each unit's top plate over its own bottom plate as wiring (4.36 fF for a 6.92 um unit), so
+INN shows 4.66 fF to OUT and 18.19 fF to COL in the extracted cds cell. The part that Cin's units do not match,
+|C(INN, OUT) - C(INN, COL) / 4|, is 0.112 fF, and the largest coupling to a clock is 0.063 fF (PH_RST_N; 0.040 fF
+to PH_RST, none to any other clock). In the extracted ota, INN has no wiring to OUT. These figures come from the
+couplings bench of `signoff run signoff/cds.toml` and `signoff run signoff/ota.toml`.
+
+As drawn, the dummies bring the cds cell's MIM to 486.5 um2 (366.4 um2 of devices), so the column's MIM outside
+the pixel is 1,597 um2 against the plan's 1,500 um2 (`signoff/pending`). Neither cell is fitted to a column
+pitch yet: each is drawn as a block.
+
+| ota | cds |
+|---|---|
+| ![ota layout](doc/layout_ota.png) | ![cds layout](doc/layout_cds.png) |
 
 ## Use
 
