@@ -101,6 +101,14 @@ INN shows 4.66 fF to OUT and 18.19 fF to COL in the extracted cds cell. The part
 to PH_RST, none to any other clock). In the extracted ota, INN has no wiring to OUT. These figures come from the
 couplings bench of `signoff run signoff/cds.toml` and `signoff run signoff/ota.toml`.
 
+| Row (own configuration) | Value | Limit |
+|---|---|---|
+| ota: DC gain in unity feedback with the next stage and Cf as load | 73.1 dB (ss_hot); 80.8 dB at tt | 70 dB |
+| ota: INN to OUT wiring | 0 fF | 0.5 fF |
+| cds: gain from COL to OUT around a schematic ota, against 4 | 0.105 % (ss_cold) | 1 % |
+| cds: INN to OUT coupling that Cin's units do not match | 0.112 fF | 0.25 fF |
+| cds: INN to the most coupled clock | 0.063 fF (PH_RST_N) | 0.1 fF |
+
 As drawn, the dummies bring the cds cell's MIM to 486.5 um2 (366.4 um2 of devices), so the column's MIM outside
 the pixel is 1,597 um2 against the plan's 1,500 um2 (`signoff/pending`). Neither cell is fitted to a column
 pitch yet: each is drawn as a block.
@@ -120,7 +128,9 @@ make read     # the main job: a row read at tt, its figures, and build/read_tt.p
 make test     # the tests of the measurement code and the calibration logic
 ```
 
-`make sim BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make sim BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off
+(the ota, cds and column configurations). `make layout` draws the GDS into build/gds, `make extract` writes the
+netlists that the column's benches simulate, and `make pictures` redraws the layout pictures in doc/.
 `make mismatch` and `make crossings` run the records kept outside CI.
 
 ## Sign-off
