@@ -52,6 +52,9 @@ xarr vdda vdda_bias vdda_rest vddd 0 ibias_pin fd fd_rows fd_rest rst s1_n pc_en
 + ph_rst ph_amp trim_l0 trim_l1 trim_l2 trim_l3 trim_l4 trim_l5 cal_l cmp_az_l cmp_latch_l cmp_l out col vref
 + rest_trim_l0 rest_trim_l1 rest_trim_l2 rest_trim_l3 rest_trim_l4 rest_trim_l5 rest_cal_l rest_az_l rest_latch_l array
 
+* KLU takes about a third off the run time of this long co-simulated transient, run 33 times in a sign-off
+.options klu
+
 .control
 set num_threads=1
 save v(out) v(vref) v(xarr.vtm) v(xarr.xcol.cal) v(xarr.xcol.t0) v(xarr.xcol.t1) v(xarr.xcol.t2) v(xarr.xcol.t3)

@@ -613,7 +613,12 @@ extracted cells add 20 to 75 % to each bench. The whole runs of signoff/ota.toml
 LVS, extraction and their benches at four corners) took 9 and 15 s of user CPU. Before the layout, the whole
 ``signoff run signoff/column.toml`` took 19 minutes 47 seconds on 8 cores and 151 CPU minutes against the plan's
 60. The read and trim benches miss their budgets because the other 1023 columns, one column scaled by 1023,
-double the devices that every step solves, and the trim bench runs 33 times (30 samples at tt).
+double the devices that every step solves, and the trim bench runs 33 times (30 samples at tt). The first
+whole run with the extracted cells took 26 minutes 50 seconds in a clean clone, and a second one, on the same
+work but a slower turn of the machine, 36 minutes 14 seconds (253 CPU minutes, 149 of them in the trim bench
+and 63 in cmp_offset). The trim bench now runs with KLU, which took its tt run from 137 to 95 s of CPU with
+the offset unchanged within 10 uV at the bus. KLU failed the operating point of cmp_offset, so that bench and
+the others keep the default solver.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 """Layout of the column's cds stage: the ota and cds cells, drawn for sky130A with gdstk.
 
-python3 layout/cds_stage.py [build/gds]  writes ota.gds, cds.gds and a png of each.
+python3 layout/cds_stage.py [build/gds]  writes ota.gds and cds.gds; layout/picture.py draws their pictures.
 """
 import sys
 from pathlib import Path
