@@ -630,7 +630,7 @@ the others keep the default solver.
      - 154 s
      - 120 s, missed
    * - trim, one mismatch sample (60 us with co-simulation)
-     - 147 s
+     - 147 s with the default solver; with KLU 95 s against 137 s, one run of each side by side
      - 60 s, missed
    * - linearity (70 us)
      - 44 s
