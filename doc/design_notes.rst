@@ -617,7 +617,8 @@ double the devices that every step solves, and the trim bench runs 33 times (30 
 whole run with the extracted cells took 26 minutes 50 seconds in a clean clone, and a second one, on the same
 work but a slower turn of the machine, 36 minutes 14 seconds (253 CPU minutes, 149 of them in the trim bench
 and 63 in cmp_offset). The trim bench now runs with KLU, which took its tt run from 137 to 95 s of CPU with
-the offset unchanged within 10 uV at the bus. KLU failed the operating point of cmp_offset, so that bench and
+the offset unchanged within 10 uV at the bus, and the whole run in a clean clone then took 27 minutes 4 seconds
+(191 CPU minutes). KLU failed the operating point of cmp_offset, so that bench and
 the others keep the default solver.
 
 .. list-table::

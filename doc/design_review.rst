@@ -109,7 +109,7 @@ Second review
        after the supply ramp at ss_hot, and the trim ladder's time constant is about 0.4 us. The trim and read
        benches start from the supply ramp and release reset at the end of the ramp, the earliest permitted time,
        and the trim bench prints how far VREF and VTM still move between the first decision and the checked row
-       (``trim.ref_drift_mv``, 0.03 to 0.10 mV over the corners).
+       (``trim.ref_drift_mv``, 0.03 to 0.12 mV over the corners).
      - offset_trimmed (30 samples at tt) and the project's row trim_corners (every corner); read_typical.
    * - R2
      - C2 sampled with the row deselected takes SF2's gate charge when the row is selected, a dark read of about
