@@ -564,14 +564,6 @@ def padded_via(cell, layer, x, y):
         rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def horizontal(cell, layer, y, x0, x1, width):
-    return rect(cell, layer, x0, y - width / 2, x1, y + width / 2)
-
-
-def vertical(cell, layer, x, y0, y1, width):
-    return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
-
-
 def trim_unit(cell, x, y, track):
     """A 1 x 1 um unit whose bottom plate runs 0.44 um below the capm for its via2 down to the m2 track
     at x + track. A dummy (track None) takes a via3 there instead, which ties its top to its bottom."""
@@ -649,14 +641,14 @@ def plate_switches(cell, x, y, plate_riser, complement_riser, pin_y):
         narrow_gate_contact(cell, gx, head)
 
     # gates
-    horizontal(cell, M2, y + LINE_LOW, gate[0] - 0.13, gate[5] + 0.13, 0.26)
-    horizontal(cell, M2, y + LINE_HIGH, gate[1] - 0.13, gate[4] + 0.13, 0.26)
-    vertical(cell, M2, gate[0], pin_y, y + LINE_LOW, 0.2)
-    vertical(cell, M2, gate[1], pin_y, y + LINE_HIGH, 0.2)
-    vertical(cell, M2, gate[4], head, y + LINE_HIGH, 0.2)
-    vertical(cell, M2, gate[5], head, y + LINE_LOW, 0.2)
+    hwire(cell, M2, gate[0] - 0.13, gate[5] + 0.13, y + LINE_LOW, 0.26)
+    hwire(cell, M2, gate[1] - 0.13, gate[4] + 0.13, y + LINE_HIGH, 0.26)
+    vwire(cell, M2, gate[0], pin_y, y + LINE_LOW, 0.2)
+    vwire(cell, M2, gate[1], pin_y, y + LINE_HIGH, 0.2)
+    vwire(cell, M2, gate[4], head, y + LINE_HIGH, 0.2)
+    vwire(cell, M2, gate[5], head, y + LINE_LOW, 0.2)
     rect(cell, M2, gate[2] - 0.13, head - 0.045, gate[3] + 0.13, head + 0.275)
-    vertical(cell, M2, gate[2], y + REFERENCE_LINES["PH_AMP_N"], head, 0.2)
+    vwire(cell, M2, gate[2], y + REFERENCE_LINES["PH_AMP_N"], head, 0.2)
     via2_drop(cell, gate[2], y + REFERENCE_LINES["PH_AMP_N"])
 
     # references below
@@ -666,11 +658,11 @@ def plate_switches(cell, x, y, plate_riser, complement_riser, pin_y):
     # plate and complement above
     for i in (2, 6):
         strip_tap(cell, sd[i], y + 0.96, y + LINE_COMPLEMENT, False)
-    horizontal(cell, M2, y + LINE_COMPLEMENT, min(sd[2], complement_riser) - 0.16,
-          max(sd[6], complement_riser) + 0.16, 0.26)
+    hwire(cell, M2, min(sd[2], complement_riser) - 0.16, max(sd[6], complement_riser) + 0.16,
+          y + LINE_COMPLEMENT, 0.26)
     for i in (0, 4):
         strip_tap(cell, sd[i], y + 0.96, y + LINE_PLATE, True)
-    horizontal(cell, M3, y + LINE_PLATE, min(sd[0], plate_riser) - 0.25, max(sd[4], plate_riser) + 0.25, 0.5)
+    hwire(cell, M3, min(sd[0], plate_riser) - 0.25, max(sd[4], plate_riser) + 0.25, y + LINE_PLATE, 0.5)
     via2_drop(cell, plate_riser, y + LINE_PLATE)
     return {"VTL": [sd[1]], "VTM": [sd[3]], "VTH": [sd[5]], "PH_AMP_N": [gate[2]], "pins": gate[:2]}
 
@@ -682,11 +674,11 @@ def half_switches(cell, x, y, riser, pin_y):
     gate = [x + SD + 0.25 + i * (SD + 0.5) for i in range(2)]
     for gx in gate:
         narrow_gate_contact(cell, gx, y + 1 + HEAD)
-        vertical(cell, M2, gx, pin_y, y + 1 + HEAD, 0.2)
+        vwire(cell, M2, gx, pin_y, y + 1 + HEAD, 0.2)
     strip_tap(cell, sd[0], y + 0.04, y + REFERENCE_LINES["VTM"], True)
     strip_tap(cell, sd[2], y + 0.04, y + REFERENCE_LINES["VTL"], True)
     strip_tap(cell, sd[1], y + 0.96, y + LINE_COMPLEMENT, False)
-    horizontal(cell, M2, y + LINE_COMPLEMENT, min(sd[1], riser) - 0.16, max(sd[1], riser) + 0.16, 0.26)
+    hwire(cell, M2, min(sd[1], riser) - 0.16, max(sd[1], riser) + 0.16, y + LINE_COMPLEMENT, 0.26)
     return {"VTL": [sd[2]], "VTM": [sd[0]], "VTH": [], "PH_AMP_N": [], "pins": gate}
 
 
@@ -705,7 +697,7 @@ def reset_switch(cell, x, y):
     for strip_x, top in ((x + 0.935, y + 0.04), (dummy_x + 0.145, y + 0.54), (dummy_x + 0.935, y + 0.54)):
         rect(cell, M1, strip_x - 0.115, inn_y, strip_x + 0.115, top)
     inn_x = dummy_x + 1.58
-    horizontal(cell, M1, inn_y, x + 0.82, inn_x + 0.13, 0.26)
+    hwire(cell, M1, x + 0.82, inn_x + 0.13, inn_y, 0.26)
     for layer in (VIA1, VIA2, VIA3):
         padded_via(cell, layer, inn_x, inn_y)
 
@@ -757,7 +749,7 @@ def draw_cds(library):
             trim_unit(cell, x, row * UNIT_PITCH_Y, tracks[column].get(net))
         for net, slot in tracks[column].items():
             top = max(r for r, tokens in enumerate(rows) if plate_net(tokens[column]) == net)
-            vertical(cell, M2, x + slot, bus_y[net] - 0.16, top * UNIT_PITCH_Y - 0.065, 0.28)
+            vwire(cell, M2, x + slot, bus_y[net] - 0.16, top * UNIT_PITCH_Y - 0.065, 0.28)
             single_cut(cell, VIA1, x + slot, bus_y[net])
             bus_x[net].append(x + slot)
 
@@ -772,18 +764,18 @@ def draw_cds(library):
     inn_top = inn_rows[-1] * UNIT_PITCH_Y + 1.89
     gaps = [column * UNIT_PITCH_X + 1.74 for column in range(columns - 1)]
     for x in gaps:
-        vertical(cell, M4, x, inn_bottom, inn_top, 0.6)
+        vwire(cell, M4, x, inn_bottom, inn_top, 0.6)
     for row in range(len(rows)):
         y = row * UNIT_PITCH_Y + 0.5
         if row in inn_rows:
-            horizontal(cell, M4, y, gaps[0], gaps[-1], 0.4)
-            horizontal(cell, M4, y, left_spine[0], 0.5, 0.4)
-            horizontal(cell, M4, y, width - 0.5, right_spine[1], 0.4)
+            hwire(cell, M4, gaps[0], gaps[-1], y, 0.4)
+            hwire(cell, M4, left_spine[0], 0.5, y, 0.4)
+            hwire(cell, M4, width - 0.5, right_spine[1], y, 0.4)
         elif row < inn_rows[0]:
-            horizontal(cell, M4, y, left_spine[0], right_spine[1], 0.4)
+            hwire(cell, M4, left_spine[0], right_spine[1], y, 0.4)
         else:
-            horizontal(cell, M4, y, left_spine[0], centre - 0.9, 0.4)
-            horizontal(cell, M4, y, centre + 0.9, right_spine[1], 0.4)
+            hwire(cell, M4, left_spine[0], centre - 0.9, y, 0.4)
+            hwire(cell, M4, centre + 0.9, right_spine[1], y, 0.4)
 
     # main capacitors; x0, y0, x1, y1 is the outer capm edge of their dummy ring. The gap under the
     # ring holds the inn stack's m3, 1.34 um from the capm on either side.
@@ -802,8 +794,8 @@ def draw_cds(library):
     exit_y = main_y + MAIN_SIDE / 2
     for unit, name in enumerate(MAIN_MAP.split()):
         x = main_x + unit * MAIN_PITCH
-        horizontal(cell, M4, exit_y, x - 0.74, x + 0.075, 0.8)
-        horizontal(cell, M4, exit_y, x + MAIN_SIDE - 0.075, x + MAIN_SIDE + 0.74, 0.8)
+        hwire(cell, M4, x - 0.74, x + 0.075, exit_y, 0.8)
+        hwire(cell, M4, x + MAIN_SIDE - 0.075, x + MAIN_SIDE + 0.74, exit_y, 0.8)
         if name == "cin":
             rect(cell, M4, x + MAIN_SIDE / 2 - 0.3, y0 + 1.3, x + MAIN_SIDE / 2 + 0.3, main_y + 0.1)
 
@@ -833,10 +825,10 @@ def draw_cds(library):
         for offset in (0.6, 1.3, 2.0):
             single_cut(cell, VIA2, x + offset, main_y + MAIN_SIDE + 0.25)
         rect(cell, M2, x + 0.4, main_y + MAIN_SIDE + 0.065, x + 2.2, main_y + MAIN_SIDE + 0.435)
-        vertical(cell, M2, x + 1.3, main_y + MAIN_SIDE + 0.065, col_y + 0.25, 0.5)
-    horizontal(cell, M2, col_y, main_x + 1.05, main_x + cin[-1] * MAIN_PITCH + 1.55, 0.5)
+        vwire(cell, M2, x + 1.3, main_y + MAIN_SIDE + 0.065, col_y + 0.25, 0.5)
+    hwire(cell, M2, main_x + 1.05, main_x + cin[-1] * MAIN_PITCH + 1.55, col_y, 0.5)
     col_x = main_x + MAIN_PITCH + 1.3
-    vertical(cell, M2, col_x, col_y, y1 + 1.69, 0.5)
+    vwire(cell, M2, col_x, col_y, y1 + 1.69, 0.5)
     via2_drop(cell, col_x, y1 + 1.69)
     pin(cell, M3, "COL", col_x - 0.25, y1 + 1.44, col_x + 0.25, y1 + 1.94)
 
@@ -856,9 +848,9 @@ def draw_cds(library):
     out_y = reset["out"][1]
     cf_x = main_x + 2 * MAIN_PITCH + 0.48
     via2_drop(cell, cf_x, main_y - 0.25)
-    vertical(cell, M2, cf_x, out_y, main_y - 0.25, 0.3)
+    vwire(cell, M2, cf_x, out_y, main_y - 0.25, 0.3)
     edge_x = x0 - 0.44 - 1.6
-    horizontal(cell, M2, out_y, edge_x - 0.14, cf_x + 0.15, 0.3)
+    hwire(cell, M2, edge_x - 0.14, cf_x + 0.15, out_y, 0.3)
     via2_drop(cell, edge_x, out_y)
     pin(cell, M3, "OUT", edge_x - 0.25, out_y - 0.25, edge_x + 0.25, out_y + 0.25)
 
@@ -868,11 +860,11 @@ def draw_cds(library):
     rst_n_x, rst_n_y = reset["rst_n"]
     rst_n_line = rst_y + 0.5
     for name, line_x, line_y in (("PH_RST", edge_x + 1.5, rst_y), ("PH_RST_N", edge_x + 1.0, rst_n_line)):
-        vertical(cell, M2, line_x, pin_y, line_y + 0.13, 0.28)
+        vwire(cell, M2, line_x, pin_y, line_y + 0.13, 0.28)
         pin(cell, M2, name, line_x - 0.14, pin_y, line_x + 0.14, pin_y + 0.5)
-    horizontal(cell, M2, rst_y, edge_x + 1.5 - 0.14, rst_x, 0.26)
-    vertical(cell, M2, rst_n_x, rst_n_y, rst_n_line, 0.2)
-    horizontal(cell, M2, rst_n_line, edge_x + 1.0 - 0.14, rst_n_x + 0.1, 0.26)
+    hwire(cell, M2, edge_x + 1.5 - 0.14, rst_x, rst_y, 0.26)
+    vwire(cell, M2, rst_n_x, rst_n_y, rst_n_line, 0.2)
+    hwire(cell, M2, edge_x + 1.0 - 0.14, rst_n_x + 0.1, rst_n_line, 0.26)
 
     # switch rows under the bus, risers between the array's tracks
     slots = []
@@ -904,18 +896,18 @@ def draw_cds(library):
     for net in REFERENCE_LINES:
         taps[net] += found[net]
     for net, x, y in risers:
-        vertical(cell, M2, x, y, bus_y[net] + 0.16, 0.28)
+        vwire(cell, M2, x, y, bus_y[net] + 0.16, 0.28)
         single_cut(cell, VIA1, x, bus_y[net])
         bus_x[net].append(x)
     for net in BUS:
-        horizontal(cell, M1, bus_y[net], min(bus_x[net]) - 0.16, max(bus_x[net]) + 0.16, 0.26)
+        hwire(cell, M1, min(bus_x[net]) - 0.16, max(bus_x[net]) + 0.16, bus_y[net], 0.26)
 
     # reference lines on m3 to pins at the right end
     for i, (net, height) in enumerate(REFERENCE_LINES.items()):
         stub = half_x + 2.6 + 0.6 * i
-        horizontal(cell, M3, SWITCH_Y + height, min(taps[net]) - 0.25, stub + 0.25, 0.5)
+        hwire(cell, M3, min(taps[net]) - 0.25, stub + 0.25, SWITCH_Y + height, 0.5)
         via2_drop(cell, stub, SWITCH_Y + height)
-        vertical(cell, M2, stub, pin_y, SWITCH_Y + height, 0.28)
+        vwire(cell, M2, stub, pin_y, SWITCH_Y + height, 0.28)
         pin(cell, M2, net, stub - 0.14, pin_y, stub + 0.14, pin_y + 0.5)
 
     # ground: tap ring of the switches, tied to both spines, and the pin
@@ -924,12 +916,12 @@ def draw_cds(library):
     # ph_amp_n runs below a grounded m3 line on the ring, so that its edges reach no reference. Next to VTH
     # it gave 4 fF, 4 pF over the array's columns.
     shield_y = SWITCH_Y + SHIELD_LINE
-    horizontal(cell, M3, shield_y, min(taps["VTL"]) - 0.25, max(taps["VTH"]) + 0.25, 0.5)
+    hwire(cell, M3, min(taps["VTL"]) - 0.25, max(taps["VTH"]) + 0.25, shield_y, 0.5)
     ring_y = (switch_ring[1] + switch_ring[1] + TAP_WIDTH) / 2
     for bit in range(7):
         x = SWITCH_X + bit * SWITCH_PITCH - 0.385
         padded_via(cell, VIA1, x, ring_y)
-        vertical(cell, M2, x, shield_y, ring_y, 0.26)
+        vwire(cell, M2, x, shield_y, ring_y, 0.26)
         padded_via(cell, VIA2, x, shield_y)
     for spine_x0, spine_x1 in (left_spine, right_spine):
         rect(cell, M4, spine_x0, switch_ring[3] - 0.4, spine_x1, y0 + 0.1)
@@ -937,7 +929,7 @@ def draw_cds(library):
             padded_via(cell, layer, (spine_x0 + spine_x1) / 2, switch_ring[3] - 0.145)
     ground_x = width - 0.2
     padded_via(cell, VIA1, ground_x, switch_ring[1] + 0.145)
-    vertical(cell, M2, ground_x, pin_y, switch_ring[1] + 0.145, 0.28)
+    vwire(cell, M2, ground_x, pin_y, switch_ring[1] + 0.145, 0.28)
     pin(cell, M2, "GND", ground_x - 0.14, pin_y, ground_x + 0.14, pin_y + 0.5)
     return cell
 
