@@ -239,7 +239,8 @@ Trim charge that depends on the code
    took none, about 6.5 pC an edge over 1024 columns (review of the array revision, case B3). Every trim unit now
    has a complement unit with its top plate on ground, whose bottom plate moves the other way (to VTL when the unit
    goes to VTH, and to VTH when it goes to VTL), so each column takes the same charge from each reference whatever
-   its code. The decode and the six plate switches of one bit are the subcircuit trim_bit. In the crosstalk bench
+   its code. The decode and the six plate switches of one bit were the subcircuit trim_bit, since split into
+   trim_decode (schematic, in cds_logic) and trim_switch (drawn in the cds cell). In the crosstalk bench
    the other columns at code 0 and at code 63 move the read by 0.033 and 0.051 % of FS at tt.
 
 Reset switch injection
@@ -547,7 +548,8 @@ Extraction without the copies parameter
    Magic's flat netlist has no parameters, so a column lumped over 1023 copies cannot instance it (ngspice stops
    with a parameter mismatch). ``layout/copies.py`` gives the extracted subcircuit copies=1 and every device and
    capacitor m={copies}, as the schematics have, and the column's configuration simulates that netlist
-   (``make extract``). signoff's own check holds it to Magic's capacitance.
+   (``make extract``). signoff checks that it matches the schematic and holds at least half of Magic's
+   capacitance; it holds all of it, since only the copies parameter and the resistor names below change.
 
 Lumped columns unbiased through the resistor wrapper
    With the extracted OTA the dark read at tt went from 0.34 to 1.06 % of full scale, the trim at ss_cold left

@@ -86,7 +86,8 @@ First review
        overrun CI.
      - serious
      - Mismatch at tt only, CPU budgets for each bench, no fault aimed at trim, a maximum step of 20 ns.
-     - CPU times in the design notes; the planted fault is aimed at ota_loop.
+     - CPU times in the design notes; the planted circuit fault is aimed at the read at tt (read_typical) and the
+       layout fault at the cds cell's LVS.
 
 Second review
 -------------

@@ -3,7 +3,8 @@
 python3 layout/copies.py IN OUT: the subcircuit gets copies=1, every kit device m={copies} mult={copies}
 and every capacitor m={copies}. Magic names a poly resistor by the kit's fixed-width wrapper
 (sky130_fd_pr__res_high_po_0p35); it is written as the wrapper's own body, the scalable resistor with that
-width, because a wrapper instance with m=1023 left the lumped columns' bias resistors unscaled in ngspice.
+width, because with m=1023 on the wrapper the lumped columns' OTA bias node IB sat at 0.4 mV instead of
+1.31 V in ngspice (settle bench, ss_hot).
 Nothing else changes.
 """
 

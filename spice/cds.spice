@@ -9,7 +9,7 @@ xcin3 INN COL sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}
 xcf INN OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m={copies} mult={copies}  $ 100 fF unit, gain 4
 
 * reset switch
-xmrst OUT PH_RST INN GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}  $ 3.4 to 5.8 kohm at 1 V keeps the reset loop above 78 degrees
+xmrst OUT PH_RST INN GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={copies} mult={copies}  $ 3.4 to 5.8 kohm at 1 V keeps the reset loop above 76 degrees, extracted
 xmdum INN PH_RST_N INN GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m={copies} mult={copies}  $ half-size dummy, without it inn keeps 1.8 fC (+18 mV at OUT, tt)
 
 * trim units, bit k is 2^k units
