@@ -29,6 +29,9 @@ module column_model (
   real gcol, offset_mv, lsb_mv, half_mv;
   real cmp_offset_mv, noise_uv;
 
+  // one mismatch sample's own offsets, set by a bench that draws a population
+  real mismatch_mv = 0.0, cmp_mismatch_mv = 0.0;
+
   localparam int PARAMETERS = 20;
   logic [PARAMETERS-1:0] found = '0;
   integer seed = 1;
@@ -126,7 +129,7 @@ module column_model (
     real trim_mv;
     if (ph_rst) return vref_v;
     trim_mv = ph_amp ? -lsb_mv * ($itor(trim) - 31.5) + (cal ? half_mv : 0.0) : 0.0;
-    return vref_v + gcol * (bus(now) - col_shr) - gcol * (offset_mv + trim_mv) * 1e-3;
+    return vref_v + gcol * (bus(now) - col_shr) - gcol * (offset_mv + mismatch_mv + trim_mv) * 1e-3;
   endfunction
 
   always #5 begin
@@ -139,7 +142,7 @@ module column_model (
 
   always @(posedge cmp_latch) begin
     noise_mv = noise_uv * 1e-3 * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
-    if (cal) cmp = stage($realtime) - vref_v - cmp_offset_mv * 1e-3 + (-gcol) * noise_mv * 1e-3 > 0.0;
+    if (cal) cmp = stage($realtime) - vref_v - (cmp_offset_mv + cmp_mismatch_mv) * 1e-3 + (-gcol) * noise_mv * 1e-3 > 0.0;
   end
 
   always @(cal) if (!cal) cmp = 1'b0;
