@@ -4,7 +4,7 @@ CONFIG := signoff/column.toml
 CORNER ?= tt
 HARNESS := build/rtl/col_cal_harness.vvp
 
-.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings clean
+.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings flow clean
 
 all: rtl
 
@@ -67,6 +67,10 @@ crossings: setup rtl extract
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim sizing/crossings.toml $$bench --corner $$corner || exit 1; done; done
 	for corner in tt ss_cold ss_hot; do $(SIGNOFF) sim sizing/crossings.toml overexposure --corner $$corner || exit 1; done
+
+# col_cal through the stock OpenROAD flow: routing and antenna violations, and the worst slack at each corner
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -579,6 +579,70 @@ Crosstalk margin with the extracted cells
    references (PH_AMP_N 1.4 fF to VTM, 0.6 fF to VTH and 0.5 fF to VTL a column) and the plate and complement
    nets' unequal wiring (7.6 to 50 fF a net).
 
+Calibration logic flow
+----------------------
+
+``bash flow/run.sh WORK`` takes rtl/col_cal.sv through the stock OpenROAD flow scripts on sky130hd, from
+synthesis in Yosys (with its built-in slang reader) to detailed routing, fill and OpenRCX extraction, in the folder
+WORK or, without an argument, in $SIGNOFF_DIR. The tree is rebuilt from empty each time on two threads. The script
+then counts the violations in the detailed router's report, runs ``check_antennas`` on the final database, and
+times the routed design in two OpenROAD sessions of its own, each with one corner's Liberty, the SPEF of the final
+design and flow/col_cal.sdc. It prints the sum of the two counts and the worst of the setup and hold slacks at each
+corner. The flow bench of signoff/column.toml runs it in its run folder, and ``make flow`` runs it into build/flow.
+It fails without figures when a step fails, a report is missing or a number cannot be read.
+
+The slow corner is the kit's ss view at 100 C and 1.60 V, just beyond the logic's slow end of 1.62 V and 85 C, and
+the fast corner its ff view at -40 C and 1.95 V, the fastest view the kit has and 30 mV short of 1.98 V. The
+platform ships only the typical view, which synthesis uses. The flow repairs at both corners with a hold margin of
+0.1 ns. The die is 80 x 80 um with a 70 x 70 um core, a third full, which leaves room for the recalibration
+request, the code chain and the range flag that are still to come.
+
+The SDC clocks clk at 50 ns with a 5 % derate, early and late. Every other port has a budget of a quarter period
+(12.5 ns) as its maximum delay and none as its minimum, counted from the mean clock arrival at the registers
+(``at_mean_arrival`` from signoff's sdc.tcl), so that the budgets follow the clock tree once it is built. The ports
+are listed by all_inputs and all_outputs, and rst_n is the only one named. Inputs are driven by a buf_2, and each
+output carries 10 fF (one lvl_up input, about 8 fF of gate, and its wire) with a 1 ns limit on its transition.
+rst_n asserts asynchronously and is released through col_cal's two-flop synchroniser, so it keeps only a bound of
+half a period from the clock edge and no hold check. Because the port budgets exist only after the tree, the
+flow's repair after clock tree synthesis is skipped (SKIP_CTS_REPAIR_TIMING = 1) and flow/post_cts.tcl reads the
+SDC again, repairs setup and hold, and legalises. Each tie cell (conb_1, two in this netlist) gets a site of
+padding on either side at every legalisation, because conb_1 beside some cells breaks the kit's npc.2 rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slack
+     - Slow
+     - Fast
+   * - Worst of every check, as printed
+     - 0.357 ns
+     - 0.187 ns
+   * - Worst hold or removal slack, at cmp_az's reset from the synchronised reset
+     - 0.357 ns
+     - 0.187 ns
+   * - Worst setup or recovery slack, on rst_n's bound
+     - 11.907 ns
+     - 12.237 ns
+   * - Worst setup slack between clocked ports and registers (row_start to rows[1])
+     - 34.652 ns
+     - 36.624 ns
+
+``make flow`` printed 0 violations (none in the detailed router's report and no antenna violation) and the
+worst slacks above, and the paths behind them are in build/flow/timing_slow.log and timing_fast.log. The routed
+design holds 131 cells of 1,533 um2 besides 67 tap cells (1,617 um2 with the taps, 34 % of the core), namely
+28 registers, 87 logic cells, 13 buffers at the ports and from repair, and 3 clock buffers, as
+``report_cell_usage`` gives them in build/flow/logs/sky130hd/col_cal/base/6_report.log. Yosys mapped 120 cells
+of 1,364 um2 (synth_stat.txt in the same tree's reports). ``/usr/bin/time make flow`` took 79 s of user CPU and
+10 s of system CPU in 69 s, with 20 s in global and 25 s in detailed routing.
+
+Clock port given an input delay
+   The port list of the first SDC was taken by ``all_inputs -no_clocks`` before ``create_clock``, so it held clk,
+   and OpenSTA refused its input delay (STA-0441). The list is now taken after the clock is defined.
+
+Tool files outside the work folder
+   The first runs left KLayout's settings folder in HOME, and OpenROAD's image writer fell back to
+   /tmp/runtime-root. The script now sets HOME and XDG_RUNTIME_DIR to a folder inside the work folder.
+
 Runs outside CI
 ---------------
 
@@ -658,4 +722,7 @@ the others keep the default solver.
      -
    * - cmp_loop
      - 3 s
+     -
+   * - flow (``make flow`` alone, two threads)
+     - 79 s, and 10 s of system time
      -
