@@ -4,7 +4,7 @@ CONFIG := signoff/column.toml
 CORNER ?= tt
 HARNESS := build/rtl/col_cal_harness.vvp
 
-.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings model-params population clean
+.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings model-params population flow clean
 
 all: rtl
 
@@ -80,6 +80,10 @@ OFFSET_SIGMA_MV ?= 0.88
 CMP_SIGMA_MV ?= 0.061
 population: setup
 	$(PYTHON) -m model.population model/params_tt.txt --offset-sigma-mv $(OFFSET_SIGMA_MV) --cmp-sigma-mv $(CMP_SIGMA_MV) --out build/model
+
+# col_cal through the stock OpenROAD flow: routing and antenna violations, and the worst slack at each corner
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build
