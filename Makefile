@@ -4,7 +4,7 @@ CONFIG := signoff/column.toml
 CORNER ?= tt
 HARNESS := build/rtl/col_cal_harness.vvp
 
-.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings model-params population flow clean
+.PHONY: all setup rtl layout pictures extract tables sizes read test signoff sim mismatch crossings model-params population flow datasheet-figures clean
 
 all: rtl
 
@@ -84,6 +84,12 @@ population: setup
 # col_cal through the stock OpenROAD flow: routing and antenna violations, and the worst slack at each corner
 flow:
 	bash flow/run.sh build/flow
+
+# the datasheet's timing diagram, and its noise contributions from the noise bench of a whole sign-off run
+RUN ?= build/signoff/column/spec
+datasheet-figures: setup
+	$(PYTHON) -m measure.datasheet_figures timing doc/timing.png
+	$(PYTHON) -m measure.datasheet_figures noise doc/noise.png $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(RUN)/noise/$(corner))
 
 clean:
 	rm -rf build

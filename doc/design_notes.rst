@@ -579,6 +579,35 @@ Crosstalk margin with the extracted cells
    references (PH_AMP_N 1.4 fF to VTM, 0.6 fF to VTH and 0.5 fF to VTL a column) and the plate and complement
    nets' unequal wiring (7.6 to 50 fF a net).
 
+Model
+-----
+
+The model bench (``signoff sim signoff/column.toml model --corner tt``) runs four block decks and the whole
+column in its array, 134 s of CPU at tt: model/pixel.sp (the pixel on its bus with the load, the PC driver and
+the other rows' gates, four frames of 0, 0.2, 0.4 and 0.6 V of swing), model/cds.sp (the cds stage, its ota,
+array_bias and column_bias, with the bus driven at the pixel run's reset level through 1 kohm: three bus steps
+at code 32, codes 0 and 63, and a calibration row), the comparator's offset bench and the noise bench, then
+model/levels.sp (five frames from dark to full scale, code 32). At tt the model lies within 0.62 mV of the
+transistors at OUT over the five levels.
+
+Frame boundary in the model's bench
+   The first model run put the four lit levels 2.1 to 2.7 mV above the transistors and the dark one 0.46 mV
+   above. model/levels_tb.sv raised S2_N at the end of each read and lowered it again at the start of the next
+   frame in the same time step, so the model took the glitch as S2 opening with S1 closed and added the S2
+   opening step to C2 a second time, which is one LSB at OUT by coincidence. S2_N now stays low from the read
+   to the next global sample, as in the deck; the worst level moved from 2.73 to 0.62 mV.
+
+Decision noise with SF2 conducting
+   The first decision noise took every term of the read estimate but the pixel's and came to 288 uV rms at
+   the bus at tt. Its bus term is SF2 and the load with the row selected, which a calibration row never has.
+   The load alone holds the bus then, so the bus's kT/C at SHR and SHS stands for that term, giving 223 uV.
+   The comparator's own noise is still not counted.
+
+Parameter file in Icarus
+   Icarus 13 rejected an associative array keyed by name and compared strings in a case statement wrongly, so
+   the model reads its file with an if chain over the names and a mask of those found; a missing name, an
+   unknown one or a line without a value stops the run.
+
 Calibration logic flow
 ----------------------
 
@@ -670,6 +699,16 @@ Pixel mismatch
    0.15 mV and a worst of 0.48 mV, and the pixel's own part of the dark read a mean of 0.66 mV and a spread of
    0.14 mV (pixel fixed-pattern noise). The trim codes span 28 to 34 around a mean of 31.4.
 
+Offset population and ramp in the model
+   ``make population`` calibrates columns in the model with col_cal, each decision with 223 uV rms of noise at
+   the bus (the model's parameters at tt from ``make model-params``), offsets drawn with the trim bench's spread
+   of 0.88 mV at the bus and comparator thresholds with the cmp_offset bench's spread of 0.061 mV at OUT (both
+   from the 30 samples at tt of a whole sign-off run). Of 200 columns (seeds 1), the offset left has a mean of
+   -0.04 mV, a sigma of 0.25 mV and a worst of 0.72 mV at the bus, and the codes span 26 to 35; of 1024 columns
+   (seeds 2) the worst is 0.998 mV and 352 end more than half an LSB from zero. The 61-level ramp through the
+   model deviates from a straight line by 0.067 % of full scale. The run took 54 s of CPU. The figures are in
+   doc/offset_histogram.png and doc/transfer.png.
+
 CPU time
 --------
 
@@ -725,4 +764,7 @@ the others keep the default solver.
      -
    * - flow (``make flow`` alone, two threads)
      - 79 s, and 10 s of system time
+     -
+   * - model (four block runs, 50 us of the column in its array, Icarus; ``signoff sim`` alone)
+     - 134 s
      -

@@ -264,5 +264,8 @@ Review of the array revision
      - moderate
      - The offset budget carries 0.5 mV of decision noise. The model's 200-sample calibration adds each
        decision's noise.
-     - Not covered yet: the model is not built, and it stands in the pending list. The noiseless trim bench gives
-       0.50 mV worst over 30 samples (offset_trimmed).
+     - ``make population`` (outside CI): the model calibrates 200 columns and then 1024 columns with each
+       decision's noise from the noise estimate, 223 uV rms at the bus at tt rather than 190. The offset left has
+       a sigma of 0.25 mV, and the worst of 1024 columns is 0.998 mV, against 0.50 mV in the noiseless trim
+       bench's 30 samples (offset_trimmed). The 2.5 mV limit holds, and the 1 mV stretch only just.
+       No redundancy was added: the comparator's own noise is not in the estimate.

@@ -29,6 +29,9 @@ device is scaled by 1023, and the other 1023 columns as one column scaled the sa
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every figure at each corner with its run, the array figures, current and
+area, the model and its curves, and what is not yet met.
+
 Figures with the ota and cds cells simulated from their extracted layout (capacitance only) and every other block
 from its schematic with estimated junctions, so signoff labels them as schematic figures. Each comes from the
 whole `signoff run signoff/column.toml` of this revision, which ran every bench at tt, ss_hot, ss_cold and
@@ -52,6 +55,9 @@ The worst corner is named.
 | Comparator threshold against VREF after auto-zero, worst of 30 samples at tt | 0.16 mV at OUT | 0.25 mV (own row) | cmp_offset |
 | Comparator threshold without mismatch | 0.094 mV at OUT (ff_cold) | 0.25 mV (own row) | cmp_offset |
 | Comparator decisions changed with the input held | 0 | 0 (own row) | cmp_offset |
+| Real-number model against the transistors at five levels, worst | 0.62 mV at OUT (tt) | 5 mV | model |
+| col_cal after the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
+| col_cal worst setup or hold slack with a 5 % derate, slow and fast corners | 0.357 and 0.187 ns | 0 ns | flow |
 
 The noise estimate takes the pixel term from the mode-1 analysis of the reference paper on CDS global shutter
 pixels (reset level sampled on C1 + C2, signal on C1, times SF2's gain measured in the same run) and weights VREF as
@@ -74,8 +80,7 @@ Outside CI, on the schematic revision before the layout (not run again on the ex
 3.0 V and -20 C with resistors and capacitors high, tt at 3.0 V and 85 C; `make crossings`), an over-exposed pixel
 reads bright with 0.18 % of FS of image lag at most (tt, ss_cold and ss_hot), and the read over 30 mismatch samples
 at tt gives a dark-read spread of 0.22 mV and a spread of 0.15 mV in the offset left by the trim (`make mismatch`).
-The commands and figures are in doc/design_notes.rst. The model, the logic's bench, reset test and flow are not
-built yet, and their rows stand open in `signoff/pending`. A row read at tt (OUT with VREF,
+The commands and figures are in doc/design_notes.rst. A row read at tt (OUT with VREF,
 the bus, and the trim code that col_cal sets from 25 us to 55 us; the dark frame's global sample starts at 60 us):
 
 ![row read at tt](doc/read_tt.png)
@@ -131,7 +136,10 @@ make test     # the tests of the measurement code and the calibration logic
 `make sim BENCH=ota_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off
 (the ota, cds and column configurations). `make layout` draws the GDS into build/gds, `make extract` writes the
 netlists that the column's benches simulate, and `make pictures` redraws the layout pictures in doc/.
-`make mismatch` and `make crossings` run the records kept outside CI.
+`make mismatch` and `make crossings` run the records kept outside CI. `make model-params` writes the real-number
+model's parameters from its block runs at tt into model/params_tt.txt, `make population` calibrates 200 and 1024
+columns in the model with each decision's noise and runs the signal ramp (doc/offset_histogram.png and
+doc/transfer.png), and `make flow` takes col_cal through the stock OpenROAD flow into build/flow.
 
 ## Sign-off
 
@@ -148,9 +156,11 @@ the locked limits.
 | spice/ | one subcircuit a file: pixel, col_load, column_bias, array_bias, ota, cds, trim_switch, cds_logic, trim_decode, cmp_preamp, comparator, lvl_up, lvl_down, dbuf, and column, the top level of one column that benches include |
 | layout/ | the gdstk script that draws ota and cds, the KLayout picture script, and the step that gives Magic's extraction the schematics' copies parameter |
 | rtl/ | col_cal, the power-up calibration logic |
+| model/ | the real-number model of the column, its bench's block decks and script, its parameters at tt, and the offset population |
+| flow/ | the OpenROAD flow script of col_cal for sky130hd, its configuration, constraints and timing scripts |
 | benches/ | ngspice decks, one a bench; the array around one column, the co-simulation of col_cal and its harness |
 | measure/ | the measurements that the benches' post steps run |
 | sizing/ | the gm/ID table generator, the sizing scripts of each block, the MIM area count, the row trend of the global sample, and the crossing corners |
 | signoff/ | the column's sign-off configuration with the locked limits, the analog configurations of the drawn ota and cds cells, and the pending list |
 | tests/ | tests of the measurements and the logic, and the planted faults |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes, and the pictures they show |
