@@ -603,6 +603,12 @@ Decision noise with SF2 conducting
    The load alone holds the bus then, so the bus's kT/C at SHR and SHS stands for that term, giving 223 uV.
    The comparator's own noise is still not counted.
 
+Planted fault that moves the model
+   tests/faults/c1_two_units.patch draws C1 as two units. On a patched copy at tt the model bench read a
+   sharing ratio of 0.660 against 0.498 and the model still agreed with the transistors within 0.90 mV, since it
+   takes the ratio from its pixel run; the read bench gave a read error of 26.3 % of full scale, so read_typical
+   is the row that catches it (both by ``signoff sim`` at tt on the copy).
+
 Parameter file in Icarus
    Icarus 13 rejected an associative array keyed by name and compared strings in a case statement wrongly, so
    the model reads its file with an if chain over the names and a mask of those found; a missing name, an
