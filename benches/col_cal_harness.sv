@@ -42,10 +42,17 @@ module col_cal_harness #(
     .rst_n(in[1]),
     .row_start(row_start),
     .cmp(in[0]),
+    .recal(1'b0),
+    .shift(1'b0),
+    .sdi(1'b0),
+    .capture(1'b0),
+    .load(1'b0),
     .trim(trim),
     .cal(cal),
     .cmp_az(cmp_az),
-    .cmp_latch(cmp_latch)
+    .cmp_latch(cmp_latch),
+    .sdo(),
+    .at_limit()
   );
 
   assign out = {trim, cal, cmp_az, cmp_latch, row_start};

@@ -10,10 +10,17 @@ module col_cal #(
   input  logic       rst_n,
   input  logic       row_start,
   input  logic       cmp,
+  input  logic       recal,
+  input  logic       shift,
+  input  logic       sdi,
+  input  logic       capture,
+  input  logic       load,
   output logic [5:0] trim,
   output logic       cal,
   output logic       cmp_az,
-  output logic       cmp_latch
+  output logic       cmp_latch,
+  output logic       sdo,
+  output logic       at_limit
 );
 
   typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, FINISH} state_t;
@@ -27,6 +34,8 @@ module col_cal #(
   logic [COUNT_BITS-1:0] count;
   logic [WAIT_BITS-1:0]  rows;
   logic [2:0] bit_index;
+  logic       recal_pending, load_pending;
+  logic [5:0] chain;
 
   // reset: asynchronous assert, synchronous release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -42,6 +51,23 @@ module col_cal #(
     else if (count != COUNT_BITS'(ROW_CLOCKS)) count <= count + 1'b1;
   end
 
+  // requests wait for the next row start; the later one wins, and recal wins within one clock
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      recal_pending <= 1'b0;
+      load_pending <= 1'b0;
+    end else if (recal) begin
+      recal_pending <= 1'b1;
+      load_pending <= 1'b0;
+    end else if (load) begin
+      recal_pending <= 1'b0;
+      load_pending <= 1'b1;
+    end else if (row_start) begin
+      recal_pending <= 1'b0;
+      load_pending <= 1'b0;
+    end
+  end
+
   // search
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -50,6 +76,20 @@ module col_cal #(
       bit_index <= 3'd5;
       trim <= '0;
       cal <= 1'b0;
+      at_limit <= 1'b0;
+    end else if (row_start && recal_pending) begin
+      // this row is the first of the settling rows
+      state <= SETTLE;
+      rows <= WAIT_BITS'(1);
+      bit_index <= 3'd5;
+      trim <= '0;
+      cal <= 1'b1;
+      at_limit <= 1'b0;
+    end else if (row_start && load_pending) begin
+      state <= FINISH;
+      trim <= chain;
+      cal <= 1'b0;
+      at_limit <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -70,11 +110,22 @@ module col_cal #(
             else bit_index <= bit_index - 1'b1;
           end
         end
-        FINISH: if (count == COUNT_BITS'(1)) cal <= 1'b0;
+        FINISH: if (cal && count == COUNT_BITS'(1)) begin
+          cal <= 1'b0;
+          at_limit <= (trim == '0) || (trim == '1);
+        end
         default: state <= IDLE;
       endcase
     end
   end
+
+  // code chain, most significant bit out first
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) chain <= '0;
+    else if (capture) chain <= trim;
+    else if (shift) chain <= {chain[4:0], sdi};
+  end
+  assign sdo = chain[5];
 
   // comparator phases, calibration rows only
   always_ff @(posedge clk or negedge reset_n) begin

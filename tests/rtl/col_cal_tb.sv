@@ -10,7 +10,8 @@ module col_cal_tb;
   real offset;
   integer failures = 0, checks = 0;
 
-  col_cal dut (.clk, .rst_n, .row_start, .cmp, .trim, .cal, .cmp_az, .cmp_latch);
+  col_cal dut (.clk, .rst_n, .row_start, .cmp, .recal(1'b0), .shift(1'b0), .sdi(1'b0), .capture(1'b0), .load(1'b0),
+               .trim, .cal, .cmp_az, .cmp_latch, .sdo(), .at_limit());
 
   always begin
     #3 clk = 1'b0;
