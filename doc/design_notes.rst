@@ -579,6 +579,131 @@ Crosstalk margin with the extracted cells
    references (PH_AMP_N 1.4 fF to VTM, 0.6 fF to VTH and 0.5 fF to VTL a column) and the plate and complement
    nets' unequal wiring (7.6 to 50 fF a net).
 
+Calibration logic
+-----------------
+
+col_cal's bench (``benches/col_cal_bench.sv``, the logic_bench row) runs three columns, each a column_model with
+its own col_cal, chained from sdo to sdi. The bench plays the timing generator: rows of 100 clocks with PH_RST,
+PH_AMP, the global sample and the read rows timed as in the read bench, and every row deselected while CAL is
+high or once it has raised recal. It sets each column's offset through the model's offset_mv and can invert one
+decision between the model's comparator and col_cal. The model runs without decision noise, on a copy of the
+parameter file with noise_uv = 0 that the runner writes into the run folder. Throughout the run a monitor counts
+every change of trim, cal or at_limit later than SHR in a row, except the search clearing its bit one clock after
+SHS in a calibration row, and every row selected while CAL is high. Each case ends with that count as one check.
+
+Each answer is computed from the model's parameters. A decision keeps its bit while
+m(c) = offset - LSB (c - 31.5) + half - cmp_offset / \|Gcol\| is positive, so the search must end at the largest
+code with m(c) > 0, or at 0. At an offset within 1 nV of a boundary either neighbour is accepted, because the
+model's decision there rests on rounding. The residual offset - LSB (c - 31.5) then lies within half an LSB of
+the comparator's threshold referred to the bus (widened by the half unit's departure from half an LSB), which is
+also checked for every offset inside the range. The comparator's threshold moves every decision alike, so no
+search can take it out, and the half unit is what makes the search round rather than truncate. Each result is
+also checked against the residual that the model's OUT shows at SHS of the next row with CAL low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it runs
+     - Checks
+     - Failed
+   * - boundaries
+     - an offset at each of the 63 code boundaries and half an LSB either side, 63 calibrations of three columns
+       from a reset at an odd time in a row
+     - 253
+     - 0
+   * - range_ends
+     - offsets half an LSB, 3 LSB and 20 LSB past the boundaries of codes 1 and 63, which must end at code 0 or
+       63 with the flag set; the flag cleared by a recal and by a load, and left low by a loaded 0 and 63
+     - 17
+     - 0
+   * - wrong_decision
+     - for each bit, OUT a quarter LSB above or below the threshold at that bit's decision, inverted once in
+       column 0; the search must end next to the right code, on the side of the error, where the bench's own
+       search with the same inverted decision ends, and the other two columns at the right code
+     - 49
+     - 0
+   * - recal_mid_frame
+     - a global sample and read rows; 2.3 us into the second read row the offsets change and recal is raised;
+       nothing moves in that row, CAL rises with code 0 at the next row start in a deselected row, ten strobes
+       follow and the new codes are right, and reading resumes; a recal during the search of bit 4 starts it again
+     - 20
+     - 0
+   * - reset_mid_search
+     - rst_n low in the middle of the bit 4 row and between the strobe and the decision of the bit 0 row, with
+       the partial code captured into the chain; every output at its reset value 1 ns later and while held, then
+       a full calibration of ten strobes to the right codes
+     - 25
+     - 0
+   * - chain
+     - codes 7, 41 and 63 read back through the three columns; 33, 58 and 5 shifted in and loaded (trim unchanged
+       at SHS of the load's row, the codes on trim at the next row start) and read back with capture and shift in
+       one clock; a load in the bit 3 row ends the search at the next row start; a recal after a load in the
+       same row wins, and so does a load after a recal; the chain shifts during a search without touching it
+     - 21
+     - 0
+
+No case has failed against the committed RTL, with the example parameter file that stands in for the block runs'
+``model/params_tt.txt`` until that file is committed, so there is no known miss. The bench was then run on copies
+of col_cal with one change each, outside the project, to see that its cases catch what they aim at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in a copy
+     - Failed checks
+     - Cases that failed
+   * - the kept bit inverted at bit 3
+     - 257
+     - all six
+   * - a recal taking effect at once rather than at the next row start
+     - 5
+     - range_ends, recal_mid_frame, reset_mid_search, chain
+   * - a recal keeping the old code
+     - 8
+     - range_ends, recal_mid_frame, chain
+   * - a recal not restarting the settling rows
+     - 2
+     - recal_mid_frame
+   * - a load taking effect at once
+     - 2
+     - chain
+   * - at_limit kept at a recalibration
+     - 1
+     - range_ends
+   * - at_limit set by a loaded 0 or 63
+     - 3
+     - range_ends, chain
+   * - the chain shifting out LSB first
+     - 13
+     - range_ends, reset_mid_search, chain
+   * - shift winning over capture
+     - 1
+     - chain
+   * - CAL falling at clock 50 of its row rather than clock 1
+     - 6
+     - one row timing check in every case
+
+A copy of the model with the half unit's sign reversed failed 247 checks in every case. Copies of the example
+parameter file with cmp_offset_mv at 2.0 and -0.8 mV, half_mv at 0.31 mV, lsb_mv at 0.7 mV or gcol at -3.5
+passed every check, since the answers follow the parameters. The planted fault
+(``tests/faults/col_cal_kept_bit.patch``, bit 2's decision inverted) gives failures = 254, in every case.
+
+The reset test (``benches/col_cal_reset.sv``, the logic_reset row) drives one col_cal into IDLE, SETTLE, the
+search at each of the six bits, the search between the strobe and the decision, FINISH with CAL still high,
+FINISH with the flag set, a shifting chain, a pending recal, a pending load, a loaded code and the settling row
+of a recalibration, 16 resets in all. Each pulls rst_n low 28.3 ns after a rising clock edge and counts the
+outputs that are x or z 1 ns later, after three clocks held low, and four clocks after the release. Before any
+clock, rst_n falls from unknown to low at 3.1 ns and every output is known at 10 ns, because every register but
+the synchroniser is cleared asynchronously by the synchroniser's output. Note that Icarus raises no edge for a
+rst_n that is low from time zero by its declaration, so in that case the outputs stay unknown until the first
+clock edge clears the synchroniser (a scratch run). unknown_outputs is 0. With the chain or at_limit left without
+a reset in a copy the test counts 34 and 31 unknown outputs, and with a synchroniser that is not cleared
+asynchronously it reports six before any clock and stops, since col_cal never leaves reset.
+
+The transistor trim bench (``signoff sim signoff/column.toml trim --corner tt --samples 0``) gives the same
+figures with the new RTL as before it, every printed value equal: code 31 and 0.2225 mV at the bus.
+
 Runs outside CI
 ---------------
 
@@ -658,4 +783,10 @@ the others keep the default solver.
      -
    * - cmp_loop
      - 3 s
+     -
+   * - logic_bench (Icarus, 5.48 ms of three columns; two runs alone, with the compile)
+     - 13 and 17 s
+     -
+   * - logic_reset (Icarus, one run alone, with the compile)
+     - 1.5 s
      -

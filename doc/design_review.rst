@@ -60,8 +60,8 @@ First review
      - moderate
      - One more unit capacitor steps half an LSB in calibration rows only, so decisions round. A bit is kept
        when OUT is above VREF.
-     - offset_trimmed and offset_trimmed_stretch. The logic bench cases at code boundaries come with the logic
-       bench, which is not built yet.
+     - offset_trimmed and offset_trimmed_stretch. The logic bench's boundaries case (an offset at each code
+       boundary and half an LSB either side, on the model): every search ends at the rounded code.
    * - 8
      - The plan gave the column gain with the wrong sign, and measurement code written from the row would report
        200 % of full-scale error.

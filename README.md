@@ -117,6 +117,73 @@ pitch yet: each is drawn as a block.
 |---|---|
 | ![ota layout](doc/layout_ota.png) | ![cds layout](doc/layout_cds.png) |
 
+## Calibration logic
+
+col_cal (`rtl/col_cal.sv`) is the calibration state machine of one column, synthesisable SystemVerilog on VDDD with
+a 20 MHz clock and rows of 100 clocks. Once the reset's release has passed the synchroniser it raises cal, lets the
+references and the comparator settle for four rows, then decides one trim bit a row from the MSB down. The bit is
+set at clock 1 of its row, the comparator is strobed at SHS, and the bit is cleared one clock later if OUT was
+below VREF. Cal falls at clock 1 of the row after the sixth decision. While cal is high the timing generator keeps
+every row deselected.
+
+A recalibration, a load of a stored code and the read-back of the codes serve the whole array. A request on recal
+or load is sampled on every clock and takes effect at the next row start, so trim and cal never change after SHR of
+a read row. If both requests arrive before that row start the later one wins, and recal wins when both come in the
+same clock. Recal restarts the calibration at the row start: cal rises, trim and at_limit clear, and that row is
+the first of the four settling rows. A recal during a calibration starts it again, and a recal held high restarts
+it at every row start. Because cal rises at the row's first edge, the timing generator that raises recal must
+deselect that row too. A load makes the chain's code the trim code at the row start, ends any calibration there
+(cal falls at that edge) and clears at_limit, so a loaded 0 or 63 leaves the flag low. The flag is set only when a
+calibration ends at code 0 or 63, as cal falls, and means that the column's offset may lie beyond the trim range.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | 20 MHz clock |
+| rst_n | in | 1 | reset, asserted low asynchronously and released on the clock through two flops |
+| row_start | in | 1 | high over the clock edge that opens each 5 us row |
+| cmp | in | 1 | comparator decision, high while OUT is above VREF, read one clock after the strobe |
+| recal | in | 1 | recalibration request |
+| load | in | 1 | load request: the chain's code becomes the trim code at the next row start |
+| capture | in | 1 | copies the trim code into the chain; wins over shift in the same clock |
+| shift | in | 1 | shifts the chain one bit towards sdo |
+| sdi | in | 1 | chain input, from the previous column's sdo |
+| trim | out | 6 | trim code, bit 5 the MSB; a set bit lowers OUT by its weight in LSB |
+| cal | out | 1 | calibration running: powers the comparator, adds the half-LSB unit, keeps rows deselected |
+| cmp_az | out | 1 | comparator auto-zero, from the row start to 1.5 us, calibration rows only |
+| cmp_latch | out | 1 | comparator latch strobe, from SHS (4.85 us) to the row end, calibration rows only |
+| sdo | out | 1 | chain output, bit 5 of the column's chain register |
+| at_limit | out | 1 | the last calibration ended at code 0 or 63 |
+
+| Register | Width | Reset value | Meaning |
+|---|---|---|---|
+| reset_sync | 2 | 0 | reset release synchroniser, cleared by rst_n itself |
+| count | 7 | 100 | clock within the row, held at 100 until the first row start |
+| state | 2 | IDLE | IDLE, SETTLE, SEARCH or FINISH (code held, after a calibration or a load) |
+| rows | 3 | 0 | settling rows counted |
+| bit_index | 3 | 5 | trim bit under decision |
+| trim | 6 | 0 | trim code |
+| cal | 1 | 0 | calibration running |
+| at_limit | 1 | 0 | range flag |
+| recal_pending | 1 | 0 | recal received, waiting for the row start |
+| load_pending | 1 | 0 | load received, waiting for the row start |
+| chain | 6 | 0 | the column's stage of the code chain |
+| cmp_az, cmp_latch | 1 each | 0 | comparator phases |
+
+Every register but the synchroniser is cleared asynchronously by the synchroniser's output, so every output is
+known as soon as rst_n falls, before any clock edge.
+
+The columns' chains are joined sdo to sdi across the array. To read the codes back, pulse capture, then give
+6 x 1024 shift clocks: the codes leave the last column's sdo first, each code MSB first. To restore stored codes,
+shift them in at the first column's sdi in the same order (the last column's code first, MSB first), then pulse
+load. The codes appear on trim at the next row start, and the chain must not shift between load and that row
+start, since trim takes the chain as it is then. Capture and shift leave trim alone, during a calibration too.
+
+The logic's self-checking bench around the real-number model (`benches/col_cal_bench.sv`) and its Icarus reset
+test (`benches/col_cal_reset.sv`) run as the logic_bench and logic_reset rows of `signoff/column.toml` through
+`python3 -m measure.logic bench` and `python3 -m measure.logic reset`. The bench reads the model's parameters from
+`model/params_tt.txt` (or `--params FILE`) and runs a copy of them with the decision noise set to zero. Its cases
+and results are in the design notes.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45 with its Icarus co-simulation
