@@ -233,6 +233,35 @@ than truncates. After six decisions CAL falls at the start of the next row, elev
 its weight about mid-code 31.5. The LSB at the bus is 0.40 mV (ff_cold) to 0.70 mV (ss_hot), so the range is 31.5 LSB
 either side, 12.7 to 22 mV.
 
+A recalibration request (recal) or a load of a stored code (load) takes effect at the next row start, so the
+code and CAL never change after SHR of a read row. A six-bit chain through every column reads the codes back
+(capture, then 6 x 1024 shift clocks) and restores them (shift in, then load). at_limit is set when a
+calibration ends at code 0 or 63, where the column's offset may lie beyond the trim range. The README (section
+Calibration logic) gives col_cal's ports and registers.
+
+.. list-table:: col_cal
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Failed checks of the self-checking bench around the model (385 checks, three chained columns)
+     - 0
+     - logic_bench
+   * - Outputs unknown after reset from each of 16 states, in Icarus
+     - 0
+     - logic_reset
+   * - Routing and antenna violations after the stock OpenROAD flow (sky130hd)
+     - 0
+     - flow
+   * - Worst setup or hold slack, 5 % derate, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+     - 0.176 and 0.098 ns
+     - flow
+   * - Standard-cell area, routed, without fill
+     - 2,293 um2
+     - flow
+
 Results
 -------
 
@@ -515,6 +544,9 @@ Current and area
    * - cds cell, drawn
      - 48.8 x 53.1 um, 2,590 um2
      - layout/cds_stage.py
+   * - col_cal, routed by the stock flow
+     - 2,293 um2 of cells (184 after synthesis)
+     - flow bench
 
 Model
 -----

@@ -538,7 +538,7 @@ Unit fringe counted as wiring on INN
    The first coupling rows held Magic's INN-to-OUT and INN-to-COL wiring to 0.5 and 1 fF, but Magic counts each
    unit's top-plate metal over its own bottom plate as wiring (4.356 fF for a lone 6.92 um unit), so the rows read
    4.66 and 18.2 fF although the units match. That share belongs to Cf and Cin as drawn and cancels in their
-   ratio. The row inn_imbalance holds |C(INN, OUT) - C(INN, COL) / 4|, the part that moves the gain, to 0.25 fF,
+   ratio. The row inn_imbalance holds \|C(INN, OUT) - C(INN, COL) / 4\|, the part that moves the gain, to 0.25 fF,
    the tighter of the two first limits on the common scale, and the cds_gain bench measures the gain itself.
 
 Extracted core in the column
@@ -643,9 +643,10 @@ also checked against the residual that the model's OUT shows at SHS of the next 
      - 21
      - 0
 
-No case has failed against the committed RTL, with the example parameter file that stands in for the block runs'
-``model/params_tt.txt`` until that file is committed, so there is no known miss. The bench was then run on copies
-of col_cal with one change each, outside the project, to see that its cases catch what they aim at:
+No case has failed against the committed RTL, first with a hand-written example parameter file and then with
+``model/params_tt.txt`` from the block runs at tt (``signoff sim signoff/column.toml logic_bench``), so there is
+no known miss. The bench was run on copies of col_cal with one change each, outside the project and with the
+example file, to see that its cases catch what they aim at:
 
 .. list-table::
    :header-rows: 1
@@ -754,8 +755,7 @@ It fails without figures when a step fails, a report is missing or a number cann
 The slow corner is the kit's ss view at 100 C and 1.60 V, just beyond the logic's slow end of 1.62 V and 85 C, and
 the fast corner its ff view at -40 C and 1.95 V, the fastest view the kit has and 30 mV short of 1.98 V. The
 platform ships only the typical view, which synthesis uses. The flow repairs at both corners with a hold margin of
-0.1 ns. The die is 80 x 80 um with a 70 x 70 um core, a third full, which leaves room for the recalibration
-request, the code chain and the range flag that are still to come.
+0.1 ns. The die is 80 x 80 um with a 70 x 70 um core, about half full.
 
 The SDC clocks clk at 50 ns with a 5 % derate, early and late. Every other port has a budget of a quarter period
 (12.5 ns) as its maximum delay and none as its minimum, counted from the mean clock arrival at the registers
@@ -775,25 +775,27 @@ padding on either side at every legalisation, because conb_1 beside some cells b
      - Slow
      - Fast
    * - Worst of every check, as printed
-     - 0.357 ns
-     - 0.187 ns
-   * - Worst hold or removal slack, at cmp_az's reset from the synchronised reset
-     - 0.357 ns
-     - 0.187 ns
+     - 0.176 ns
+     - 0.098 ns
+   * - Worst hold or removal slack (slow: cmp_latch's reset removal from the synchronised reset; fast: hold from
+       recal to load_pending)
+     - 0.176 ns
+     - 0.098 ns
    * - Worst setup or recovery slack, on rst_n's bound
-     - 11.907 ns
-     - 12.237 ns
-   * - Worst setup slack between clocked ports and registers (row_start to rows[1])
-     - 34.652 ns
-     - 36.624 ns
+     - 11.845 ns
+     - 12.209 ns
+   * - Worst setup slack between clocked ports and registers (row_start to trim[0])
+     - 34.587 ns
+     - 36.542 ns
 
-``make flow`` printed 0 violations (none in the detailed router's report and no antenna violation) and the
-worst slacks above, and the paths behind them are in build/flow/timing_slow.log and timing_fast.log. The routed
-design holds 131 cells of 1,533 um2 besides 67 tap cells (1,617 um2 with the taps, 34 % of the core), namely
-28 registers, 87 logic cells, 13 buffers at the ports and from repair, and 3 clock buffers, as
-``report_cell_usage`` gives them in build/flow/logs/sky130hd/col_cal/base/6_report.log. Yosys mapped 120 cells
-of 1,364 um2 (synth_stat.txt in the same tree's reports). ``/usr/bin/time make flow`` took 79 s of user CPU and
-10 s of system CPU in 69 s, with 20 s in global and 25 s in detailed routing.
+These figures are from ``signoff sim signoff/column.toml flow --corner tt`` with the finished col_cal (the
+recalibration request, the code chain and the range flag included); the paths behind them are in its run
+folder's timing_slow.log and timing_fast.log. It printed 0 violations (none in the detailed router's report and
+no antenna violation). Yosys mapped 184 cells of 1,934 um2 (synth_stat.txt in the run's reports), and the routed
+design's area is 2,293 um2 without fill, 48 % of the 70 x 70 um core (6_report.log). The hold and removal
+slacks sit near the flow's 0.1 ns hold margin, where its repair stops. The first cut of the flow, on col_cal
+before those additions, gave 0.357 and 0.187 ns with 120 cells of 1,364 um2; ``/usr/bin/time make flow`` then
+took 79 s of user CPU and 10 s of system CPU in 69 s, with 20 s in global and 25 s in detailed routing.
 
 Clock port given an input delay
    The port list of the first SDC was taken by ``all_inputs -no_clocks`` before ``create_clock``, so it held clk,

@@ -17,7 +17,10 @@ module population_tb;
   column_model column (.vfd(2.8), .s1_n(1'b1), .s2_n(1'b1), .rs_n(1'b1), .ph_rst, .ph_amp, .trim, .cal, .cmp_az,
                        .cmp_latch, .out, .vref, .col, .cmp);
 
-  col_cal calibration (.clk, .rst_n, .row_start, .cmp, .trim, .cal, .cmp_az, .cmp_latch);
+  logic sdo, at_limit;
+
+  col_cal calibration (.clk, .rst_n, .row_start, .cmp, .recal(1'b0), .shift(1'b0), .sdi(1'b0), .capture(1'b0),
+                       .load(1'b0), .trim, .cal, .cmp_az, .cmp_latch, .sdo, .at_limit);
 
   always #(PERIOD / 2) clk = !clk;
 

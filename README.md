@@ -57,7 +57,9 @@ The worst corner is named.
 | Comparator decisions changed with the input held | 0 | 0 (own row) | cmp_offset |
 | Real-number model against the transistors at five levels, worst | 0.62 mV at OUT (tt) | 5 mV | model |
 | col_cal after the stock OpenROAD flow: routing and antenna violations | 0 | 0 | flow |
-| col_cal worst setup or hold slack with a 5 % derate, slow and fast corners | 0.357 and 0.187 ns | 0 ns | flow |
+| col_cal worst setup or hold slack with a 5 % derate, slow and fast corners | 0.176 and 0.098 ns | 0 ns | flow |
+| col_cal self-checking bench around the model, failed checks of 385 | 0 | 0 | logic_bench |
+| col_cal outputs unknown after reset from every state, in Icarus | 0 | 0 | logic_reset |
 
 The noise estimate takes the pixel term from the mode-1 analysis of the reference paper on CDS global shutter
 pixels (reset level sampled on C1 + C2, signal on C1, times SF2's gain measured in the same run) and weights VREF as
