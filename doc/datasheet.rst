@@ -229,9 +229,9 @@ After reset col_cal raises CAL, which powers the comparator and asks the timing 
 deselected while the column clocks run. It waits four rows for the references to settle, then decides one trim
 bit a row from the MSB down: the bit is set at the row's start, the comparator is strobed at SHS and the bit is
 kept while OUT is above VREF. While CAL is high, a half-LSB unit steps OUT up so that the search rounds rather
-than truncates. After six decisions CAL falls at the start of the next row, eleven rows (55 us) after the reset's release. A set bit lowers OUT by one LSB times
-its weight about mid-code 31.5. The LSB at the bus is 0.40 mV (ff_cold) to 0.70 mV (ss_hot), so the range is 31.5 LSB
-either side, 12.7 to 22 mV.
+than truncates. After six decisions CAL falls at the start of the next row, 50 to 55 us after the reset's
+release. A set bit lowers OUT by one LSB times its weight about mid-code 31.5. The LSB at the bus is 0.40 mV
+(ff_cold) to 0.70 mV (ss_hot), so the range is 31.5 LSB either side, 12.7 to 22 mV.
 
 A recalibration request (recal) or a load of a stored code (load) takes effect at the next row start, so the
 code and CAL never change after SHR of a read row. A six-bit chain through every column reads the codes back
@@ -265,7 +265,7 @@ Calibration logic) gives col_cal's ports and registers.
 Results
 -------
 
-Every row of the specification is held at the four corners, in the whole circuit with the rest of the array on
+Each row of the specification is held at the corners it names, in the whole circuit with the rest of the array on
 its shared lines (the other 1023 rows as one pixel scaled by 1023, the other 1023 columns as one column scaled
 the same way). The figures below come from the whole ``signoff run signoff/column.toml`` in CI on this
 revision. The ota and cds cells are simulated from Magic's extraction of their layout (capacitance only) and
