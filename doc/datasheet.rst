@@ -225,10 +225,11 @@ PH_AMP low) through the whole global sample.
 Calibration
 -----------
 
-After reset col_cal raises CAL, which powers the comparator and asks the timing generator to keep every row
-deselected while the column clocks run. It waits four rows for the references to settle, then decides one trim
-bit a row from the MSB down: the bit is set at the row's start, the comparator is strobed at SHS and the bit is
-kept while OUT is above VREF. While CAL is high, a half-LSB unit steps OUT up so that the search rounds rather
+rst_n is released, or recal requested, only once VDDA and VDDD are both within their ranges. After reset
+col_cal raises CAL, which powers the comparator and asks the timing generator to keep every row deselected while
+the column clocks run. It waits four rows for the references to settle, then decides one trim bit a row from the
+MSB down: the bit is set at the row's start, the comparator is strobed at SHS and the bit is kept while OUT is
+above VREF. While CAL is high, a half-LSB unit steps OUT up so that the search rounds rather
 than truncates. After six decisions CAL falls at the start of the next row, 50 to 55 us after the reset's
 release. A set bit lowers OUT by one LSB times its weight about mid-code 31.5. The LSB at the bus is 0.40 mV
 (ff_cold) to 0.70 mV (ss_hot), so the range is 31.5 LSB either side, 12.7 to 22 mV.
@@ -528,6 +529,10 @@ Current and area
    * - array_bias supply current for the array
      - 2.83 mA at tt
      - read bench
+   * - Analog supply current of one column while PC_EN is high in the global sample: its 1,024 PC loads of
+       0.98 to 1.04 uA over the corners conduct at once
+     - about 1 mA; about 1 A for the array for 4.1 us a frame
+     - Design notes, Pixel: PC load current high
    * - MIM of one column outside the pixel (ota 246, cds 487 with its dummies, comparator 764, column_bias
        100 um2)
      - 1,597 um2

@@ -77,6 +77,7 @@ missed at ss_hot, where the bus term of the smallest SF2 (203 uV) is the largest
 | MIM of one column outside the pixel as drawn (ota 246, cds 487 with its dummies, comparator 764, column_bias 100 um2) | 1,597 um2 (1,477 um2 of devices) | 1,500 um2, missed | `python3 sizing/mim_area.py`, the drawn capm |
 | MIM of the pixel | 97 um2 | | `python3 sizing/mim_area.py` |
 | array_bias: supply current, and MIM for the whole array | 2.83 mA at tt; 1.04 mm2 | 5 mA | read |
+| Analog supply current of one column while PC_EN is high in the global sample: its 1,024 PC loads of 0.98 to 1.04 uA over the corners conduct at once | about 1 mA; about 1 A for the array for 4.1 us a frame | | Design notes, Pixel: PC load current high |
 
 Outside CI, on the schematic revision before the layout (not run again on the extracted core), every row also held at the crossings of the ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at
 3.0 V and -20 C with resistors and capacitors high, tt at 3.0 V and 85 C; `make crossings`), an over-exposed pixel
@@ -146,7 +147,7 @@ calibration ends at code 0 or 63, as cal falls, and means that the column's offs
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk | in | 1 | 20 MHz clock |
-| rst_n | in | 1 | reset, asserted low asynchronously and released on the clock through two flops |
+| rst_n | in | 1 | reset, asserted low asynchronously and released on the clock through two flops; rst_n is released, or recal requested, only once VDDA and VDDD are both within their ranges |
 | row_start | in | 1 | high over the clock edge that opens each 5 us row |
 | cmp | in | 1 | comparator decision, high while OUT is above VREF, read one clock after the strobe |
 | recal | in | 1 | recalibration request |
