@@ -123,6 +123,9 @@ meas tran vref_desel find v(vref) at=59.85u
 * supply over the bright row, array_bias's share by column, calibration state at the read
 meas tran idda_row avg i(vvdda) from=75u to=80u
 meas tran idda_bias avg i(vvdda_bias) from=75u to=80u
+* supply over the bright frame's global sample, while PC_EN is high (70 to 74.1 us): the column with its
+* 1024 rows, every PC load conducting at once
+meas tran idda_global avg i(vvdda) from=70u to=74.1u
 meas tran cal_read find v(xarr.xcol.cal) at=59u
 meas tran pc_reset_sample find v(xarr.pc) at=72u
 meas tran pc_signal_sample find v(xarr.pc) at=74u

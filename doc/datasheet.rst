@@ -529,10 +529,10 @@ Current and area
    * - array_bias supply current for the array
      - 2.83 mA at tt
      - read bench
-   * - Analog supply current of one column while PC_EN is high in the global sample: its 1,024 PC loads of
-       0.98 to 1.04 uA over the corners conduct at once
-     - about 1 mA; about 1 A for the array for 4.1 us a frame
-     - Design notes, Pixel: PC load current high
+   * - Analog supply current of one column with its 1,024 rows, averaged while PC_EN is high in the global
+       sample, when every PC load conducts at once
+     - 1.15 mA at tt; about 1.2 A for the array for 4.1 us a frame
+     - read bench
    * - MIM of one column outside the pixel (ota 246, cds 487 with its dummies, comparator 764, column_bias
        100 um2)
      - 1,597 um2

@@ -1,7 +1,8 @@
-"""Figures of the read bench: the row's error against the ideal chain, supply current, dark offset, trim code.
+"""Figures of the read bench: the row's error against the ideal chain, supply currents, dark offset, trim code.
 
 (OUT - VREF) should equal Gcol x C1/(C1+C2) x Gsf2 x Gsf1 x (Vsignal - Vreset) with Gcol = -Cin/Cf = -4.
-The supply current is the column's own and its share of array_bias.
+The supply current over a row is the column's own and its share of array_bias; that over the global sample
+is the column's own with its 1024 rows while PC_EN is high.
 The follower gains come from the same run: Gsf1 from SF1's output against FD while both track, Gsf2 from
 the bus against SF2's gate between SHR and SHS. Full scale is the ideal output for 0.6 V of FD swing.
 """
@@ -17,7 +18,7 @@ FULL_SWING = 0.6
 COLUMNS = 1024
 
 RAW = ["fd_rst_b", "fd_sig_b", "sf1_rst_b", "sf1_sig_b", "fd_rst_d", "fd_sig_d", "g2_shr_b", "g2_shs_b",
-       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "idda_bias", "cal_read", "out_desel", "vref_desel",
+       "col_shr_b", "col_shs_b", "out_shs_b", "vref_shs_b", "out_shs_d", "vref_shs_d", "idda_row", "idda_bias", "idda_global", "cal_read", "out_desel", "vref_desel",
        *[f"trim{k}" for k in range(6)]]
 
 
@@ -58,6 +59,8 @@ def figures(raw, vdd):
         "pixel_offset_mv": (dark - deselected) / GCOL * 1e3,
         # the column's own supply and its share of array_bias
         "idd_row_ua": (abs(raw["idda_row"]) + abs(raw["idda_bias"]) / COLUMNS) * 1e6,
+        # the column's own supply with its 1024 rows while PC_EN is high in the global sample
+        "idd_global_ma": abs(raw["idda_global"]) * 1e3,
         "trim_code": sum(1 << k for k in range(6) if raw[f"trim{k}"] > vdd / 2),
     }
 

@@ -13,7 +13,7 @@ def chain(swing_bright=0.5, gsf1=0.85, gsf2=0.9, offset=0.0, dark_offset=0.0, co
     raw.update(col_shr_b=2.0, col_shs_b=2.0 - gsf2 * 0.5 * gsf1 * swing_bright)
     raw.update(vref_shs_b=1.0, out_shs_b=1.0 + 4 * 0.5 * gsf2 * gsf1 * swing_bright + offset)
     raw.update(vref_shs_d=1.0, out_shs_d=1.0 + dark_offset, idda_row=-40e-6, idda_bias=-2.048e-3, cal_read=0.0,
-               out_desel=1.0 + column_offset, vref_desel=1.0)
+               out_desel=1.0 + column_offset, vref_desel=1.0, idda_global=-1.05e-3)
     raw.update(trim0=3.3, trim1=0.0, trim2=3.3, trim3=0.0, trim4=0.0, trim5=3.3)
     return raw
 
@@ -24,6 +24,7 @@ def test_exact_chain_reads_no_error_and_its_code():
     assert result["fs_v"] == pytest.approx(4 * 0.5 * 0.9 * 0.85 * 0.6)
     assert result["gsf1"] == pytest.approx(0.85)
     assert result["idd_row_ua"] == pytest.approx(42)
+    assert result["idd_global_ma"] == pytest.approx(1.05)
     assert result["trim_code"] == 0b100101
 
 
@@ -68,6 +69,8 @@ def test_missing_and_garbled_lines_fail():
         values(text.replace("fd_rst_b", "fd_rest_b"), RAW)
     with pytest.raises(MeasureError):
         values(text.replace("fd_rst_b = 2.9", "fd_rst_b = 2.9.1"), RAW)
+    with pytest.raises(MeasureError):
+        values(text.replace("idda_global", "idda_globe"), RAW)
 
 
 def test_the_dark_read_splits_into_the_column_and_the_pixel_offsets():

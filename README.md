@@ -77,7 +77,7 @@ missed at ss_hot, where the bus term of the smallest SF2 (203 uV) is the largest
 | MIM of one column outside the pixel as drawn (ota 246, cds 487 with its dummies, comparator 764, column_bias 100 um2) | 1,597 um2 (1,477 um2 of devices) | 1,500 um2, missed | `python3 sizing/mim_area.py`, the drawn capm |
 | MIM of the pixel | 97 um2 | | `python3 sizing/mim_area.py` |
 | array_bias: supply current, and MIM for the whole array | 2.83 mA at tt; 1.04 mm2 | 5 mA | read |
-| Analog supply current of one column while PC_EN is high in the global sample: its 1,024 PC loads of 0.98 to 1.04 uA over the corners conduct at once | about 1 mA; about 1 A for the array for 4.1 us a frame | | Design notes, Pixel: PC load current high |
+| Analog supply current of one column with its 1,024 rows, averaged while PC_EN is high in the global sample, when every PC load conducts at once | 1.15 mA at tt; about 1.2 A for the array for 4.1 us a frame | | read |
 
 Outside CI, on the schematic revision before the layout (not run again on the extracted core), every row also held at the crossings of the ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -20 C, ff at
 3.0 V and -20 C with resistors and capacitors high, tt at 3.0 V and 85 C; `make crossings`), an over-exposed pixel
